@@ -1,0 +1,44 @@
+# lizampsizer
+
+lizampsizer sizes the system-corrected audio amplifier of "A New Structure for a CMOS Audio Power AMP with Extremely
+Low THD and Low Power Consumption" (Journal of Semiconductors, 2006): the paper's relations in sympy, gm/ID lookups of
+the kit's devices, and sizing by gm/ID. It is a Python package (numpy, scipy, sympy; pytest for its tests).
+
+The tool is proved by a real block: `scamp`, that amplifier on SKY130 (sky130A) at 3.3 V with nfet_g5v0d10v5,
+pfet_g5v0d10v5, res_xhigh_po and cap_mim_m3_1, signed off over corners, mismatch and extraction; then `preamp`, a
+chopper preamp in front of it. The specification is the locked copy in signoff/scamp.limits.toml and
+signoff/preamp.limits.toml.
+
+## On a fresh machine
+
+    make          # sizes, netlists, layouts, then `signoff run` on scamp and preamp
+    make test     # the tests: python3 -m pytest -q tests
+
+Both need the machine's EDA tools on PATH (ngspice, Magic, netgen, KLayout, xschem), the kit under $PDK_ROOT
+(default /opt/pdk) and Python 3.11 with the package installed: `python3 -m pip install -e '.[test]'`.
+`bash .ci/run` does all of it from a clean clone: it installs the Debian and Python packages it uses, builds every
+view, runs `make test`, runs both sign-offs whole and prints signoff/pending.
+
+## Sign-off
+
+`signoff` is a tool this project needs and does not contain: the machine provides it. It judges DRC, LVS, extraction,
+the specification's rows over corners and mismatch, and the planted faults. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints; each row
+there is an item not met yet, with its reason.
+
+The locked specification is copied by command (`make lock`), never edited.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| lizampsizer/ | the tool: `lizampsizer size rnet` writes design/scamp_rnet.sizes.json |
+| design/ | sizes files, written by the tool and committed; schematic and layout both read them |
+| xschem/ | schematics, netlisted in batch into build/netlist/ |
+| layout/ | Magic Tcl device cells and klayout.db assembly into build/gds/ |
+| benches/ | ngspice decks of the specification's benches |
+| signoff/ | sign-off configurations, locked limits, the pending list |
+| tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted faults |
+| docs/ | reports and the review table (docs/review.md) |
+
+Built files (netlists, GDS, extraction, logs) live in build/ and are never committed.
