@@ -29,6 +29,7 @@ sizes:
 
 include xschem/xschem.mk
 include layout/layout.mk
+include benches/benches.mk
 
 signoff: signoff-scamp signoff-preamp
 
@@ -38,7 +39,7 @@ signoff-scamp:
 signoff-preamp:
 	$(CPUTIME) signoff run signoff/preamp.toml
 
-# The specification is a locked copy; refresh it by command, never by hand.
+# The specification is a locked copy: this command refreshes it; it is never edited.
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock

@@ -75,9 +75,19 @@ if {[catch {
     set fh [open $sizes_path r]
     set text [read $fh]
     close $fh
-    if {[catch {set sizes [json::json2dict $text]} err]} {
+    # json2dict alone skips characters that make no token ("l_um": 3x reads
+    # as 3) and text after the first value; validate checks every token, and
+    # many-json2dict that the tokens make one value.
+    if {![json::validate $text]} {
+        fail "$sizes_path is not JSON: characters that make no JSON token"
+    }
+    if {[catch {set docs [json::many-json2dict $text]} err]} {
         fail "$sizes_path is not JSON: $err"
     }
+    if {[llength $docs] != 1} {
+        fail "$sizes_path is not JSON: [llength $docs] values, expected one object"
+    }
+    set sizes [lindex $docs 0]
 
     set res_device [need $sizes device]
     set unit_w [need_positive $sizes unit w_um]

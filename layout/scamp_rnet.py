@@ -101,9 +101,12 @@ def load_sizes(path):
     for name, r in resistors.items():
         for key in ("units", "a", "b"):
             need(sizes, "resistors", name, key)
+        units = r["units"]
+        if isinstance(units, bool) or not isinstance(units, int):
+            fail(f"{name}: units = {units!r} is not a whole number")
         placed = sum(order.count(name) for order in (need(a, "order") for a in arrays))
-        if placed != int(r["units"]):
-            fail(f"{name} has {r['units']} units but the arrays place {placed}")
+        if placed != units:
+            fail(f"{name} has {units} units but the arrays place {placed}")
     for a in arrays:
         for pos in need(a, "order"):
             if pos != "D" and pos not in resistors:
@@ -242,10 +245,10 @@ def build(args):
         fail(f"{unit_gds} holds no cell {unit_name}")
     body, length, ends = unit_geometry(unit)
     # A unit cell older than the sizes file shows here (the generator snaps the
-    # body to the grid, so allow 10 nm).
-    if abs(body.width() - sizes["w_um"]) > 0.011:
+    # body to the grid, so allow 10 nm). 'not <=' so that a NaN fails too.
+    if not abs(body.width() - sizes["w_um"]) <= 0.011:
         fail(f"unit body is {body.width()} um wide, the sizes file says {sizes['w_um']} um")
-    if abs(length - sizes["l_um"]) > 0.011:
+    if not abs(length - sizes["l_um"]) <= 0.011:
         fail(f"unit resistor is {length} um long, the sizes file says {sizes['l_um']} um; rerun devices.tcl")
     sheets = {}
     for ld in ROW_SHEETS:

@@ -51,7 +51,7 @@ def test_unit_against_direct_op(sized, tmp_path):
 
 
 def test_fit_by_hand(sized):
-    """The fitted slope and ends against the kit's model text, worked by hand.
+    """The fitted slope and ends against a hand calculation from the kit's model text.
 
     models_resistors.spice, sky130_fd_pr__res_xhigh_po (l, w in um; sw_polycd = 0 at tt):
       leff   = l - 0.0592

@@ -97,7 +97,8 @@ def check(sizes_path, netlist_path):
     errors = []
 
     m = re.search(r'_(\d+)p(\d+)$', device)
-    if not m or abs(float(f'{m.group(1)}.{m.group(2)}') - float(sizes['unit']['w_um'])) > 1e-9:
+    # 'not <=' so that a NaN width fails too.
+    if not m or not abs(float(f'{m.group(1)}.{m.group(2)}') - float(sizes['unit']['w_um'])) <= 1e-9:
         errors.append(f'device {device} does not carry unit w_um={sizes["unit"]["w_um"]}')
     for res, r in sizes['resistors'].items():
         in_arrays = sum(a['order'].count(res) for a in sizes['arrays'])
@@ -171,7 +172,12 @@ def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    errors = check(argv[1], argv[2])
+    try:
+        errors = check(argv[1], argv[2])
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        # An unreadable or incomplete input is a failed check, named by its files.
+        print(f'check_netlist: {argv[1]}, {argv[2]}: cannot read: {type(exc).__name__}: {exc}', file=sys.stderr)
+        return 1
     for e in errors:
         print(f'check_netlist: {argv[2]}: {e}', file=sys.stderr)
     return 1 if errors else 0

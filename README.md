@@ -13,6 +13,7 @@ signoff/preamp.limits.toml.
 
     make          # sizes, netlists, layouts, then `signoff run` on scamp and preamp
     make test     # the tests: python3 -m pytest -q tests
+    make rnet-report   # scamp_rnet over corners, schematic and extracted: docs/scamp_rnet.md
 
 Both need the machine's EDA tools on PATH (ngspice, Magic, netgen, KLayout, xschem), the kit under $PDK_ROOT
 (default /opt/pdk) and Python 3.11 with the package installed: `python3 -m pip install -e '.[test]'`.

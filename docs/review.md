@@ -17,7 +17,7 @@ fixed, or the step that will build it while it is not built. Step numbers are th
 | L1 | pred_zero failed on a correct AddAmp, and the Fig. 1 deck railed | to build | issue "The paper's relations in sympy": two-pole zeros and the R1/R2-swap fault tested at R2 != R1; step 4: the predict bench with a DC servo (row pred_zero pending) |
 | L2 | The bias start-up was never exercised; a dead bias passed iq | to build | steps 4 and 6: thd and swing power up from 0 V with uic; supply bench ramps in 10 us and 1 ms, with the rule of the second review's case 1 (benches/README.md; row iq pending) |
 | L3 | A wide pending row hid a met row that regressed | shown | signoff/pending holds only narrow rows (scamp:spec:ROW, preamp:spec:ROW and brief: rows); `signoff run signoff/scamp.toml` in .ci/run passes drc, lvs and pex of scamp_rnet with no row covering them, so a regression there fails CI |
-| L4 | Two planted faults could pass (wrapped phase; schematic-only patch) | part shown | schematic and layout of scamp_rnet both read design/scamp_rnet.sizes.json (xschem/scamp_rnet.sch, layout/scamp_rnet.py), so a fault patched into the sizes file reaches both views; the unwrapped-phase loop bench and the faults are built in step 8 (brief:fault-* rows) |
+| L4 | Two planted faults could pass (wrapped phase; schematic-only patch) | part shown | schematic and layout of scamp_rnet both read design/scamp_rnet.sizes.json: the schematic's unit length through tcleval (xschem/sizes.tcl), checked with its counts by xschem/check_netlist.py (tests/test_netlist_check.py); the layout places and wires whatever the file lists (tests/test_layout_views.py, rows of 5 and 7 units in both orders). A fault patched into the sizes file therefore reaches both views. The unwrapped-phase loop bench and the faults come in step 8 (brief:fault-* rows) |
 | L5 | The Rs threshold could not come from a Tian margin | to build | as O3 |
 | B1 | Quiescent current over 400 uA at ff | to build | step 4: scamp_bias sized, `lizampsizer size` prints iq at all five corners, worst held to 360 uA; row iq (pending) |
 | B2 | Outer-loop margin spent before the AddAmp's second pole | to build | steps 4 to 6: GBW_A 250 kHz, second pole 8 GBW_A or more, X pole 10 times the crossover; row phase_margin (pending) |
