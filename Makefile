@@ -17,14 +17,22 @@ export PDK_ROOT PYTHON_EXE
 
 CPUTIME = /usr/bin/time -f "cpu-time $@: %U s user + %S s system, %e s wall"
 
-.PHONY: all views sizes signoff signoff-scamp signoff-preamp lock test clean
+.PHONY: all views install sizes signoff signoff-scamp signoff-preamp lock test clean
 
 all: views signoff
 
 views: sizes netlists layout
 
+# The package and what it imports (numpy, scipy, sympy, pytest), from PyPI; the
+# EDA tools and the kit come with the machine.
+INSTALLED = build/install.stamp
+install: $(INSTALLED)
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	@mkdir -p $(@D) && touch $@
+
 # The sizes files are committed; CI regenerates them and fails on a difference.
-sizes:
+sizes: $(INSTALLED)
 	$(CPUTIME) $(PYTHON) -m lizampsizer size rnet --out design/scamp_rnet.sizes.json
 
 include xschem/xschem.mk
@@ -44,7 +52,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock
 
-test:
+test: $(INSTALLED)
 	$(CPUTIME) $(PYTHON) -m pytest -q tests
 
 clean:

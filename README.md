@@ -15,8 +15,9 @@ signoff/preamp.limits.toml.
     make test     # the tests: python3 -m pytest -q tests
     make rnet-report   # scamp_rnet over corners, schematic and extracted: docs/scamp_rnet.md
 
-Both need the machine's EDA tools on PATH (ngspice, Magic, netgen, KLayout, xschem), the kit under $PDK_ROOT
-(default /opt/pdk) and Python 3.11 with the package installed: `python3 -m pip install -e '.[test]'`.
+Each installs what it needs from PyPI first (`make install`: the package with numpy, scipy, sympy and pytest). The
+EDA tools (ngspice, Magic, netgen, KLayout, xschem, `signoff`) and the kit under $PDK_ROOT (default /opt/pdk) come
+with the machine; Python is 3.11.
 `bash .ci/run` does all of it from a clean clone: it installs the Debian and Python packages it uses, builds every
 view, runs `make test`, runs both sign-offs whole and prints signoff/pending.
 
