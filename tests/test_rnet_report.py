@@ -1,4 +1,4 @@
-"""benches/rnet_dc.sp through lizampsizer/rnet_report.py: figures against the sizes file by hand.
+"""benches/rnet_dc.sp through lizampsizer/rnet_report.py: figures against a hand calculation from the sizes file.
 
 Three ngspice runs, started together (one thread each): the schematic netlist at tt,
 a network of unequal counts written here, and the extracted netlist after its own
