@@ -17,13 +17,9 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
-import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -158,19 +154,7 @@ def parse_log(log: str, figures: tuple[str, ...] | list[str], temps_c: list[floa
     seen = [float(t) for t in _TEMP_LINE.findall(log)]
     if len(seen) != len(temps_c) or any(abs(a - b) > 1e-6 for a, b in zip(seen, temps_c)):
         raise spice.SpiceError(f"{where}: analyses at TEMP {seen}, asked for {list(temps_c)}")
-    found = spice.parse_figures(log)
-    out: dict[str, float] = {}
-    for fig in figures:
-        if fig not in found:
-            raise spice.SpiceError(f"{where}: figure {fig} missing")
-        try:
-            val = float(found[fig])
-        except ValueError:
-            val = math.nan
-        if not math.isfinite(val):
-            raise spice.SpiceError(f"{where}: figure {fig} = {found[fig]} is not a number")
-        out[fig] = val
-    return out
+    return spice.figures_of(log, figures, where)
 
 
 def run_ngspice(name: str, deck: str, dut: str, figures, temps_c: list[float], *,
@@ -180,30 +164,13 @@ def run_ngspice(name: str, deck: str, dut: str, figures, temps_c: list[float], *
     deck is run as written; dut is written beside it as rnet_dut.spice. A netlist
     given is copied into the folder first, so the run keeps what it simulated.
     """
-    runs = Path(runs_dir) if runs_dir is not None else spice.build_dir() / "runs"
-    runs.mkdir(parents=True, exist_ok=True)
-    run_dir = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=runs))
+    files = {}
     if netlist is not None:
-        shutil.copyfile(netlist, run_dir / "dut_netlist.spice")
+        files["dut_netlist.spice"] = Path(netlist).read_text()
         dut = f"{dut}\n.include dut_netlist.spice"
-    (run_dir / f"{name}.sp").write_text(deck)
-    (run_dir / DUT_FILE).write_text(dut.rstrip() + "\n")
-    (run_dir / ".spiceinit").write_text(spice.SPICEINIT)
-    log_path = run_dir / "ngspice.log"
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        with open(log_path, "w") as log_file:
-            proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=env, stdin=subprocess.DEVNULL,
-                                  stdout=log_file, stderr=subprocess.STDOUT, timeout=spice.SAFETY_TIMEOUT_S)
-    except FileNotFoundError as exc:
-        raise spice.SpiceError(f"{run_dir}: ngspice is not on PATH ({exc})") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise spice.SpiceError(f"{run_dir}: ngspice still running after {spice.SAFETY_TIMEOUT_S} s") from exc
-    log = log_path.read_text(errors="replace")
-    where = f"{run_dir / (name + '.sp')} (log {log_path})"
-    if proc.returncode != 0:
-        err = spice.error_line(log) or "no error line"
-        raise spice.SpiceError(f"{where}: ngspice exit code {proc.returncode}: {err}")
+    files[DUT_FILE] = dut.rstrip() + "\n"
+    log, run_dir = spice.run_files(name, deck, files, runs_dir=runs_dir)
+    where = f"{run_dir / (name + '.spice')} (log {run_dir / 'ngspice.log'})"
     return parse_log(log, figures, temps_c, where), run_dir
 
 

@@ -92,6 +92,68 @@ def error_line(log: str) -> str | None:
     return None
 
 
+def figures_of(log: str, figures: list[str] | tuple[str, ...], where: str) -> dict[str, float]:
+    """The requested figures of a log as finite floats; SpiceError on an error line or a missing or bad figure."""
+    err = error_line(log)
+    if err:
+        raise SpiceError(f"{where}: {err}")
+    found = parse_figures(log)
+    result: dict[str, float] = {}
+    for fig in figures:
+        if fig not in found:
+            raise SpiceError(f"{where}: figure {fig} missing")
+        try:
+            value = float(found[fig])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}: figure {fig} = {found[fig]} is not a number")
+        result[fig] = value
+    return result
+
+
+def run_files(name: str, deck: str, files: dict[str, str] | None = None, *,
+              runs_dir: Path | None = None) -> tuple[str, Path]:
+    """Run `ngspice -b` on a deck as written, in a fresh folder build/runs/NAME-XXXX.
+
+    files are written beside the deck (name: text), with a .spiceinit. Returns
+    (log, run folder); raises SpiceError when ngspice is missing, exits non-zero
+    or hits the safety net.
+    """
+    runs = Path(runs_dir) if runs_dir is not None else build_dir() / "runs"
+    runs.mkdir(parents=True, exist_ok=True)
+    run_dir = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=runs))
+    deck_path = run_dir / f"{name}.spice"
+    deck_path.write_text(deck)
+    for fname, text in (files or {}).items():
+        (run_dir / fname).write_text(text)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    log_path = run_dir / "ngspice.log"
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        with open(log_path, "w") as log_file:
+            proc = subprocess.run(
+                ["ngspice", "-b", deck_path.name],
+                cwd=run_dir,
+                env=env,
+                stdin=subprocess.DEVNULL,
+                stdout=log_file,
+                stderr=subprocess.STDOUT,
+                timeout=SAFETY_TIMEOUT_S,
+            )
+    except FileNotFoundError as exc:
+        raise SpiceError(f"{deck_path}: ngspice is not on PATH ({exc})") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{deck_path}: ngspice still running after the {SAFETY_TIMEOUT_S} s safety net; see {log_path}") from exc
+
+    log = log_path.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SpiceError(f"{deck_path}: ngspice exit code {proc.returncode}: {error_line(log) or 'no error line'}"
+                         f" (log {log_path})")
+    return log, run_dir
+
+
 def run_deck(
     name: str,
     body: str,
@@ -109,48 +171,6 @@ def run_deck(
     """
     lib = kit_lib(kit)
     check_corner(kit, corner)
-    runs = Path(runs_dir) if runs_dir is not None else build_dir() / "runs"
-    runs.mkdir(parents=True, exist_ok=True)
-    run_dir = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=runs))
-    deck = run_dir / f"{name}.spice"
-    deck.write_text(f"* {name}\n.lib {lib} {corner}\n{body.rstrip()}\n.end\n")
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
-    log_path = run_dir / "ngspice.log"
-
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        with open(log_path, "w") as log_file:
-            proc = subprocess.run(
-                ["ngspice", "-b", deck.name],
-                cwd=run_dir,
-                env=env,
-                stdin=subprocess.DEVNULL,
-                stdout=log_file,
-                stderr=subprocess.STDOUT,
-                timeout=SAFETY_TIMEOUT_S,
-            )
-    except FileNotFoundError as exc:
-        raise SpiceError(f"{deck}: ngspice is not on PATH ({exc})") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{deck}: ngspice still running after the {SAFETY_TIMEOUT_S} s safety net; see {log_path}") from exc
-
-    log = log_path.read_text(errors="replace")
-    err = error_line(log)
-    if proc.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exit code {proc.returncode}: {err or 'no error line'} (log {log_path})")
-    if err:
-        raise SpiceError(f"{deck}: {err} (log {log_path})")
-
-    found = parse_figures(log)
-    result: dict[str, float] = {}
-    for fig in figures:
-        if fig not in found:
-            raise SpiceError(f"{deck}: figure {fig} missing from the log {log_path}")
-        try:
-            value = float(found[fig])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise SpiceError(f"{deck}: figure {fig} = {found[fig]} is not a number (log {log_path})")
-        result[fig] = value
-    return result
+    deck = f"* {name}\n.lib {lib} {corner}\n{body.rstrip()}\n.end\n"
+    log, run_dir = run_files(name, deck, runs_dir=runs_dir)
+    return figures_of(log, figures, f"{run_dir / (name + '.spice')} (log {run_dir / 'ngspice.log'})")
