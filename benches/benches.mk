@@ -2,7 +2,7 @@
 # PYTHON and CPUTIME).
 #
 #   rnet-report  benches/rnet_dc.sp on scamp_rnet at the five corners, schematic and
-#                extracted, plus one temperature run of a unit; writes docs/scamp_rnet.md
+#                extracted, plus one temperature run of a unit; writes doc/scamp_rnet.md
 
 .PHONY: rnet-report
 
@@ -10,4 +10,4 @@
 # the layout as it is now, and build/extracted has no rule of its own to go stale by.
 rnet-report: build/netlist/scamp_rnet.spice build/gds/scamp_rnet.gds
 	$(CPUTIME) signoff extract signoff/scamp.toml scamp_rnet
-	$(CPUTIME) $(PYTHON) -m lizampsizer.rnet_report --out docs/scamp_rnet.md
+	$(CPUTIME) $(PYTHON) -m lizampsizer.rnet_report --out doc/scamp_rnet.md

@@ -2,9 +2,9 @@
 
 Runs benches/rnet_dc.sp once per corner and netlist (ten ngspice runs, one thread
 each, each in its own folder build/runs/rnet_dc-XXXX), then one run of a single
-unit at -40, 27 and 85 C at tt, and writes docs/scamp_rnet.md.
+unit at -40, 27 and 85 C at tt, and writes doc/scamp_rnet.md.
 
-    python3 -m lizampsizer.rnet_report --out docs/scamp_rnet.md
+    python3 -m lizampsizer.rnet_report --out doc/scamp_rnet.md
 
 The specification's corners combine a fet corner with res and cap corners
 (ss: res and cap high; ff: low). The kit's library has no such section (ss is
@@ -522,7 +522,7 @@ def compare_kit_sections(sizes: dict, corners: list[dict], netlist: Path, runs_d
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m lizampsizer.rnet_report",
                                 description="scamp_rnet over corners, schematic and extracted; writes the report.")
-    p.add_argument("--out", type=Path, default=REPO / "docs" / "scamp_rnet.md", help="report to write")
+    p.add_argument("--out", type=Path, default=REPO / "doc" / "scamp_rnet.md", help="report to write")
     p.add_argument("--sizes", type=Path, default=SIZES)
     p.add_argument("--limits", type=Path, default=LIMITS)
     p.add_argument("--schematic", type=Path, default=NETLISTS["schematic"])

@@ -13,7 +13,7 @@ signoff/preamp.limits.toml.
 
     make          # sizes, netlists, layouts, then `signoff run` on scamp and preamp
     make test     # the tests: python3 -m pytest -q tests
-    make rnet-report   # scamp_rnet over corners, schematic and extracted: docs/scamp_rnet.md
+    make rnet-report   # scamp_rnet over corners, schematic and extracted: doc/scamp_rnet.md
 
 Each installs what it needs from PyPI first (`make install`: the package with numpy, scipy, sympy and pytest). The
 EDA tools (ngspice, Magic, netgen, KLayout, xschem, `signoff`) and the kit under $PDK_ROOT (default /opt/pdk) come
@@ -41,6 +41,6 @@ The locked specification is copied by command (`make lock`), never edited.
 | benches/ | ngspice decks of the specification's benches |
 | signoff/ | sign-off configurations, locked limits, the pending list |
 | tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted faults |
-| docs/ | reports and the review table (docs/review.md) |
+| doc/ | reports and the review table (doc/design_review.rst) |
 
 Built files (netlists, GDS, extraction, logs) live in build/ and are never committed.
