@@ -1,21 +1,12 @@
 * rnet_dc: scamp_rnet R1..R4, R2/R1, 1 + R4/R3 and X/INP by DC operating point
-*
-* Run folder: rnet_dut.spice beside this deck holds the corner's models, .temp and
-* the .include of the netlist under test (lizampsizer/rnet_report.py writes it;
-* `make rnet-report`). The netlist defines .subckt scamp_rnet INP X V0 OUT M REF VSS.
-*
-* Bias: 0.1 V across each resistor, its ends at 1.60 and 1.70 V, body (VSS) at 0 V.
-* The kit model has a voltage term in v(t1,t2) and a substrate term in v(sub,r1);
-* 0.1 V keeps the first under 1e-6 (17 mV a unit), and ends near mid-rail put the second
-* where the amplifier works (about -0.09 % against ends on the body's potential).
-.include rnet_dut.spice
 
+* 0.1 V across each resistor keeps the model's voltage term under 1e-6 (17 mV a
+* unit); ends near mid-rail put its substrate term where the amplifier works.
+* The bench has no supply, so the corner's supply plays no part.
 .param vlo = 1.60
 .param vhi = 1.70
 
-* Xr: every port driven, so each source current flows through one resistor
-* alone. X and M sit low, the four outer ends high: R1 and R2 (R3 and R4) see
-* the same voltages, and their ratio a substrate-term difference under 1e-5.
+* every port driven: each source's current flows through one resistor alone
 Vinp  inp  0 {vhi}
 Vx    x    0 {vlo}
 Vv0   v0   0 {vhi}
@@ -24,8 +15,7 @@ Vm    m    0 {vlo}
 Vref  ref  0 {vhi}
 Xr inp x v0 out m ref 0 scamp_rnet
 
-* Xd: the R1-R2 divider as the AddAmp loop sees it, X free, V0 the reference.
-* OUT, M and REF held, so the second row draws no current.
+* the R1-R2 divider as the AddAmp loop sees it, X free and V0 its reference
 Vdinp dinp 0 {vhi}
 Vdv0  dv0  0 {vlo}
 Vdout dout 0 {vlo}
@@ -35,8 +25,8 @@ Xd dinp dx dv0 dout dm dref 0 scamp_rnet
 
 .control
 op
-* A source's current is positive into its + node, so a source that drives
-* current into the network reads negative.
+
+* a source that drives current into the network reads negative
 let r1_ohm = (v(inp) - v(x)) / (-i(Vinp))
 let r2_ohm = (v(v0) - v(x)) / (-i(Vv0))
 let r4_ohm = (v(out) - v(m)) / (-i(Vout))

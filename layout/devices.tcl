@@ -1,17 +1,3 @@
-# Device cells of scamp, drawn by the kit's own generators (sky130::*_draw) and
-# written one GDS file a cell to build/gds/devices/.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl
-#
-# Environment (all optional): RNET_SIZES (default design/scamp_rnet.sizes.json),
-# DEVICES_DIR (default build/gds/devices).
-#
-# The resistor unit comes from the sizes file; the FET and MIM cells are the
-# first drafts of scamp_main's devices, generated now so that the flow and the
-# thick-oxide marker are proven before any block uses them.
-#
-# Magic returns 0 on an uncaught Tcl error, so every fault ends in `exit 1`.
-
 package require json
 
 proc fail {msg} {
@@ -66,6 +52,7 @@ proc draw_cell {cellname device params outdir} {
     puts "devices.tcl: $cellname ($device $params) -> $outfile"
 }
 
+# Magic exits 0 on an uncaught Tcl error, so every fault ends in exit 1.
 if {[catch {
     set sizes_path [env_or RNET_SIZES design/scamp_rnet.sizes.json]
     set outdir [env_or DEVICES_DIR build/gds/devices]
@@ -103,6 +90,8 @@ if {[catch {
     draw_cell rnet_unit_${res_short} $res_device \
         [dict create w $unit_w l $unit_l nx 1 m 1 guard 0] $outdir
 
+    # The FET and MIM cells are drafts of scamp_main's devices, drawn before any
+    # block uses them to prove the flow and the thick-oxide marker.
     # Thick-oxide FETs: W is the total width over nf fingers (the generator's w
     # is one finger).  The generator's guard ring taps the body; the fingers'
     # gates, sources and drains come unstrapped, for the assembly to join.

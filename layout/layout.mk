@@ -1,8 +1,3 @@
-# Layout views, included by the top Makefile (which sets PDK_ROOT and PYTHON_EXE).
-#
-#   devices  build/gds/devices/*.gds: the kit's device generators in Magic (layout/devices.tcl)
-#   layout   build/gds/scamp_rnet.gds: klayout.db placement and wiring (layout/scamp_rnet.py)
-
 MAGIC ?= magic
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RNET_SIZES := design/scamp_rnet.sizes.json

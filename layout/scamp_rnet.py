@@ -1,26 +1,4 @@
-"""scamp_rnet: R1 to R4 of scamp as rows of unit res_xhigh_po resistors.
-
-    $PYTHON_EXE layout/scamp_rnet.py [--sizes design/scamp_rnet.sizes.json]
-        [--devices build/gds/devices] [--out build/gds/scamp_rnet.gds]
-
-Reads the sizes file and the unit cell that layout/devices.tcl drew with the
-kit's generator, and writes the top cell scamp_rnet:
-
-- one row of units per entry of "arrays", top to bottom, in its left-to-right
-  order; "D" is a dummy, both ends on the substrate net;
-- each resistor's units in series in array order, alternating top and bottom
-  links (a serpentine), the links on metal2 tracks above and below the row,
-  reached from each unit's metal1 end by a metal1 stub and via1; interdigitated
-  links of two resistors cross, so each side has as many tracks as crossings
-  need (greedy interval colouring);
-- a p+ substrate tap ladder (tap, psdm, licon, li, mcon, metal1) around and
-  between the rows: the substrate terminal of every unit and the dummies' ends;
-- every port labelled in the top cell: the resistor nets on metal2 (69/5 text,
-  69/16 pin), the substrate net on metal1 (68/5, 68/16).
-
-Every design number comes from the sizes file or from the unit cell; the
-constants below are drawing rules of sky130 (um) with margin, not design values.
-"""
+"""scamp_rnet: R1 to R4 of scamp as rows of unit res_xhigh_po resistors."""
 
 import argparse
 import itertools
@@ -30,7 +8,8 @@ import sys
 
 import klayout.db as db
 
-# sky130 drawing rules used here (um), each with margin over the rule.
+# sky130 drawing rules used here (um), each with margin over the rule. Design
+# values come only from the sizes file and the unit cell.
 GAP_UNIT = 0.48      # poly body to poly body (the generator's own res_spacing); implants merged per row
 GAP_TAP = 1.29       # poly body to the tap ladder (xhrpoly to diff 0.48, psdm clear)
 VIA = 0.15           # via1 side
@@ -265,6 +244,8 @@ def build(args):
         order = need(arr, "order")
         ends_net = plan_row(order, sizes["resistors"], substrate)
         row = {"name": arr.get("name", ""), "order": order, "ends": ends_net, "tracks": {}}
+        # Interdigitated resistors' links cross, so a side takes as many metal2
+        # tracks as the crossings need.
         for side in (TOP, BOTTOM):
             nets = {}
             for (pos, s), net in ends_net.items():
@@ -295,7 +276,7 @@ def build(args):
         edge = ends[side].top if side == TOP else ends[side].bottom
         return edge + side * (TRACK_CLEAR + t * TRACK_PITCH)
 
-    # Stack rows top to bottom: bar, row, bar, row, ..., bar.
+    # rows between tap bars, top to bottom
     bars = []          # (y_bottom, y_top) of each horizontal tap bar
     bars.append((-TAP_W, 0.0))
     placed = []
@@ -314,7 +295,7 @@ def build(args):
     x_left = x_in_left - TAP_W
     x_right = x_in_right + TAP_W
 
-    # Tap ladder: horizontal bars over the full width, sides between them.
+    # tap ladder
     pieces = [(x_left, b0, x_right, b1) for b0, b1 in bars]
     for (b0, _), (_, c1) in zip(bars[:-1], bars[1:]):
         pieces.append((x_left, c1, x_in_left, b0))
@@ -325,9 +306,9 @@ def build(args):
         d.box(L_M1, x0, y0, x1, y1)
         d.contacts(L_LICON, x0, y0, x1, y1, CONT, LICON_PITCH, CONT_ENC)
         d.contacts(L_MCON, x0, y0, x1, y1, CONT, MCON_PITCH, CONT_ENC)
-    d.box(L_PSDM, x_left - PSDM_ENC, bars[-1][0] - PSDM_ENC, x_right + PSDM_ENC, bars[0][1] + PSDM_ENC)
     # psdm is one sheet over the ladder and the rows: the units carry psdm of
     # their own, and one sheet leaves no notch or gap between them.
+    d.box(L_PSDM, x_left - PSDM_ENC, bars[-1][0] - PSDM_ENC, x_right + PSDM_ENC, bars[0][1] + PSDM_ENC)
 
     labels = {}
     for (row, x0, y_unit), (bar_above, bar_below) in zip(placed, zip(bars[:-1], bars[1:])):
@@ -354,7 +335,7 @@ def build(args):
                         d.via1(xs[pos], ty)
                 if net in sizes["ports"]:
                     labels.setdefault(net, seg)
-            # Dummy ends run straight out to the tap bar on metal1.
+            # dummy ends to the tap bar
             bar_edge = bar_above[0] if side == TOP else bar_below[1]
             for pos, n in enumerate(row["order"]):
                 if n == "D":
@@ -373,7 +354,7 @@ def build(args):
             d.text(L_M2_LABEL, net, seg.center().x, seg.center().y)
             d.text(L_M2_PIN, net, seg.center().x, seg.center().y)
 
-    # Lower left corner at the origin, for the assembly above.
+    # lower left corner to the origin
     corner = top.bbox().p1
     top.transform(db.Trans(-corner.x, -corner.y))
     bbox = top.dbbox()

@@ -1,4 +1,4 @@
-"""Command line: `lizampsizer size rnet` (more commands come with their modules)."""
+"""Command line of lizampsizer."""
 
 from __future__ import annotations
 

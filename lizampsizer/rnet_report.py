@@ -1,22 +1,12 @@
-"""scamp_rnet over the specification's corners, schematic and extracted: `make rnet-report`.
-
-Runs benches/rnet_dc.sp once per corner and netlist (ten ngspice runs, one thread
-each, each in its own folder build/runs/rnet_dc-XXXX), then one run of a single
-unit at -40, 27 and 85 C at tt, and writes doc/scamp_rnet.md.
-
-    python3 -m lizampsizer.rnet_report --out doc/scamp_rnet.md
-
-The specification's corners combine a fet corner with res and cap corners
-(ss: res and cap high; ff: low). The kit's library has no such section (ss is
-nominal res and cap; hh is tt fets), so corner_models() builds it from the kit's
-own section: the fet corner's lines, with the res and cap parameter and rescap
-files swapped for the high or low ones, every file the kit's own.
-"""
+"""scamp_rnet over the specification's corners and the crossings, schematic and extracted."""
 
 from __future__ import annotations
 
 import argparse
+import csv
+import io
 import json
+import math
 import re
 import subprocess
 import sys
@@ -27,126 +17,86 @@ from pathlib import Path
 from . import spice
 
 REPO = Path(__file__).resolve().parents[1]
-BENCH = REPO / "benches" / "rnet_dc.sp"
+CONFIG = Path("signoff/scamp.toml")
+CROSSINGS_CONFIG = Path("signoff/scamp_crossings.toml")
+LIMITS = Path("signoff/scamp.limits.toml")
 SIZES = REPO / "design" / "scamp_rnet.sizes.json"
-LIMITS = REPO / "signoff" / "scamp.limits.toml"
-NETLISTS = {
-    "schematic": REPO / "build" / "netlist" / "scamp_rnet.spice",
-    "extracted": REPO / "build" / "extracted" / "scamp_rnet.spice",
-}
+REPORT = REPO / "doc" / "scamp_rnet.md"
+CROSSINGS_CSV = REPO / "doc" / "scamp_rnet.crossings.csv"
+RUNS = Path("build/rnet_report")
+BENCH = "rnet_dc"
 CELL = "scamp_rnet"
 COMMAND = "make rnet-report"
-DUT_FILE = "rnet_dut.spice"  # the wrapper the bench includes
+CROSSINGS_COMMAND = "make rnet-crossings"
+NETLISTS = ("schematic", "extracted")
 FIGURES = ("r1_ohm", "r2_ohm", "r3_ohm", "r4_ohm", "r2_over_r1", "g_main", "x_over_inp")
 RESISTORS = ("R1", "R2", "R3", "R4")
-# The specification row that G feeds; its limits are read from the limits file.
 MAIN_CL_GAIN_ROW = "main_cl_gain"
 TC_TEMPS_C = (-40.0, 27.0, 85.0)
-TC_BIAS_V = (1.70, 1.60)  # the unit's ends, as in the bench; body at 0 V
+TC_BIAS_V = (1.70, 1.60)
+
+# signoff prints five significant digits; the run's own log has ten.
+PRINTED_REL = 1e-4
+# A hung tool must not hang CI; no run here comes near it.
+SAFETY_TIMEOUT_S = 1800
 
 _TEMP_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 
 
 class RnetError(RuntimeError):
-    """A corner, netlist or kit file that the report cannot use; the message names it."""
+    """A corner, netlist, run or kit file that the report cannot use; the message names it."""
 
 
-# --- corners ------------------------------------------------------------------
+def load_toml(path: Path, root: Path = REPO) -> dict:
+    path = root / path
+    try:
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise RnetError(f"{path}: {exc}") from exc
 
 
-def load_limits(path: Path = LIMITS) -> dict:
-    with open(path, "rb") as f:
-        return tomllib.load(f)
-
-
-def load_corners(path: Path = LIMITS) -> list[dict]:
-    corners = load_limits(path).get("corner", [])
+def corners_of(path: Path, root: Path = REPO) -> list[dict]:
+    """The [[corner]] entries that the file itself holds, each with name, process and temp."""
+    corners = load_toml(path, root).get("corner", [])
     if not corners:
         raise RnetError(f"{path} has no [[corner]]")
     for c in corners:
         for key in ("name", "process", "temp"):
             if key not in c:
                 raise RnetError(f"{path}: corner {c.get('name', '?')} has no {key}")
-        if ("res" in c) != ("cap" in c):
-            raise RnetError(f"{path}: corner {c['name']} gives one of res and cap; sky130 needs both or neither")
     return corners
 
 
-def kit_section(kit: str, process: str) -> list[str]:
-    """The lines of the kit library's `.lib PROCESS` section, without .lib and .endl."""
-    text = spice.kit_lib(kit).read_text(errors="replace")
-    m = re.search(rf"^\.lib {re.escape(process)}\s*$(.*?)^\.endl {re.escape(process)}\s*$", text,
-                  flags=re.MULTILINE | re.DOTALL)
-    if not m:
-        raise RnetError(f"kit {kit}: no section .lib {process} in {spice.kit_lib(kit)}")
-    return [ln for ln in m.group(1).splitlines() if ln.strip() and not ln.startswith("*")]
+# signoff sim
+
+def printed_figures(stdout: str, corner: str, figures, where: str) -> dict[str, float]:
+    """The figures of the line `rnet_dc CORNER: a=1, b=2` that signoff sim prints, as finite floats."""
+    head = f"{BENCH} {corner}: "
+    lines = [ln[len(head):] for ln in stdout.splitlines() if ln.startswith(head)]
+    if len(lines) != 1:
+        raise RnetError(f"{where}: {len(lines)} lines of figures for {BENCH} at {corner}, want 1")
+    found = {}
+    for item in lines[0].split(", "):
+        name, eq, value = item.partition("=")
+        if not eq:
+            raise RnetError(f"{where}: no figure in {item!r}")
+        found[name.strip()] = value.strip()
+    result = {}
+    for fig in figures:
+        if fig not in found:
+            raise RnetError(f"{where}: printed figure {fig} missing")
+        try:
+            value = float(found[fig])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise RnetError(f"{where}: printed figure {fig} = {found[fig]} is not a number")
+        result[fig] = value
+    return result
 
 
-def corner_models(corner: dict, kit: str = "sky130A") -> str:
-    """Model lines of a corner: `.lib LIB PROCESS`, or the kit section with res and cap swapped.
-
-    Every swap must hit exactly one line, and every file must exist, or RnetError:
-    a kit whose sections are laid out otherwise fails here, not in a wrong corner.
-    """
-    lib = spice.kit_lib(kit)
-    process = corner["process"]
-    spice.check_corner(kit, process)
-    if "res" not in corner:
-        return f".lib {lib} {process}"
-    res, cap = corner["res"], corner["cap"]
-    for what, val in (("res", res), ("cap", cap)):
-        if val not in ("low", "high"):
-            raise RnetError(f"corner {corner['name']}: {what} = {val!r}; sky130 has low and high")
-    swaps = {
-        "continuous/parameters_res_nom.spice": f"continuous/parameters_res_{res}.spice",
-        "continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{cap}.spice",
-        "rescap/res_typical__cap_typical.spice": f"rescap/res_{res}__cap_{cap}.spice",
-        "rescap/res_typical__cap_typical__lin.spice": f"rescap/res_{res}__cap_{cap}__lin.spice",
-    }
-    out = [f"* corner {corner['name']}: the kit's .lib {process} with res {res} and cap {cap}"
-           " (rnet_report.corner_models)"]
-    hits = dict.fromkeys(swaps, 0)
-    for line in kit_section(kit, process):
-        m = re.match(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", line)
-        if not m:
-            out.append(line)
-            continue
-        rel = m.group(1)
-        if rel in swaps:
-            hits[rel] += 1
-            rel = swaps[rel]
-        path = lib.parent / rel
-        if not path.is_file():
-            raise RnetError(f"corner {corner['name']}: kit file {path} is missing")
-        out.append(f".include {path}")
-    for old, n in hits.items():
-        if n != 1:
-            raise RnetError(f"kit {kit}: .lib {process} includes {old} {n} times, not once; corner {corner['name']}"
-                            " cannot be composed")
-    return "\n".join(out)
-
-
-# --- netlists -------------------------------------------------------------------
-
-
-def check_netlist(path: Path, ports: list[str]) -> None:
-    """The netlist exists and defines scamp_rnet with the sizes file's port order."""
-    path = Path(path)
-    if not path.is_file():
-        raise RnetError(f"netlist {path} is missing (make views; signoff extract signoff/scamp.toml {CELL})")
-    heads = re.findall(rf"^\.subckt\s+{CELL}\b(.*)$", path.read_text(errors="replace"),
-                       flags=re.MULTILINE | re.IGNORECASE)
-    if len(heads) != 1:
-        raise RnetError(f"netlist {path}: {len(heads)} definitions of .subckt {CELL}, want 1")
-    got = [p for p in heads[0].split() if "=" not in p]
-    if [p.upper() for p in got] != [p.upper() for p in ports]:
-        raise RnetError(f"netlist {path}: .subckt {CELL} ports {' '.join(got)}, the bench drives {' '.join(ports)}")
-
-
-# --- one ngspice run ------------------------------------------------------------
-
-
-def parse_log(log: str, figures: tuple[str, ...] | list[str], temps_c: list[float], where: str) -> dict[str, float]:
+def parse_log(log: str, figures, temps_c, where: str) -> dict[str, float]:
     """Every figure as a finite float, and each analysis at the temperature asked for; else SpiceError."""
     err = spice.error_line(log)
     if err:
@@ -157,46 +107,122 @@ def parse_log(log: str, figures: tuple[str, ...] | list[str], temps_c: list[floa
     return spice.figures_of(log, figures, where)
 
 
-def run_ngspice(name: str, deck: str, dut: str, figures, temps_c: list[float], *,
-                netlist: Path | None = None, runs_dir: Path | None = None) -> tuple[dict[str, float], Path]:
-    """One ngspice process, one thread, in a fresh build/runs/NAME-XXXX; (figures, run folder).
-
-    deck is run as written; dut is written beside it as rnet_dut.spice. A netlist
-    given is copied into the folder first, so the run keeps what it simulated.
-    """
-    files = {}
-    if netlist is not None:
-        files["dut_netlist.spice"] = Path(netlist).read_text()
-        dut = f"{dut}\n.include dut_netlist.spice"
-    files[DUT_FILE] = dut.rstrip() + "\n"
-    log, run_dir = spice.run_files(name, deck, files, runs_dir=runs_dir)
-    where = f"{run_dir / (name + '.spice')} (log {run_dir / 'ngspice.log'})"
-    return parse_log(log, figures, temps_c, where), run_dir
+def check_agree(printed: dict[str, float], logged: dict[str, float], where: str) -> None:
+    for fig, value in logged.items():
+        if abs(printed[fig] - value) > PRINTED_REL * abs(value):
+            raise RnetError(f"{where}: {fig} printed {printed[fig]:g}, the run's log has {value:.10g}")
 
 
-def run_bench(netlist: Path, corner: dict, *, kit: str = "sky130A", ports: list[str] | None = None,
-              bench: Path = BENCH, runs_dir: Path | None = None) -> dict[str, float]:
-    """The bench's figures for one netlist at one corner (its process, res, cap and temp)."""
-    ports = ports or ["INP", "X", "V0", "OUT", "M", "REF", "VSS"]
-    check_netlist(netlist, ports)
-    dut = f"{corner_models(corner, kit)}\n.temp {float(corner['temp']):g}"
-    figs, _ = run_ngspice("rnet_dc", Path(bench).read_text(), dut, FIGURES, [float(corner["temp"])],
-                          netlist=Path(netlist), runs_dir=runs_dir)
-    return figs
+def check_ports(cells: Path, ports: list[str]) -> None:
+    """The netlist that was simulated defines scamp_rnet once, with the ports in the order the bench drives."""
+    if not cells.is_file():
+        raise RnetError(f"{cells} is missing: the run left no netlist of its cells")
+    heads = re.findall(rf"^\.subckt\s+{CELL}\b(.*)$", cells.read_text(errors="replace"),
+                       flags=re.MULTILINE | re.IGNORECASE)
+    if len(heads) != 1:
+        raise RnetError(f"{cells}: {len(heads)} definitions of .subckt {CELL}, want 1")
+    got = [p for p in heads[0].split() if "=" not in p]
+    if [p.upper() for p in got] != [p.upper() for p in ports]:
+        raise RnetError(f"{cells}: .subckt {CELL} ports {' '.join(got)}, the bench drives {' '.join(ports)}")
 
 
-# --- temperature of one unit ----------------------------------------------------
+def run_sim(config: Path, corner: dict, netlist: str, out: Path, ports: list[str], *,
+            root: Path = REPO) -> dict[str, float]:
+    """rnet_dc at one corner through `signoff sim`, one core; the figures of the run's log."""
+    if netlist not in NETLISTS:
+        raise RnetError(f"netlist {netlist!r}: want one of {', '.join(NETLISTS)}")
+    cmd = ["signoff", "sim", str(config), BENCH, "--corner", corner["name"], "-j", "1", "--out", str(out)]
+    if netlist == "schematic":
+        cmd.append("--schematic")
+    where = f"`{' '.join(cmd)}`"
+    try:
+        proc = subprocess.run(cmd, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                              timeout=SAFETY_TIMEOUT_S)
+    except FileNotFoundError as exc:
+        raise RnetError(f"signoff is not on PATH ({exc})") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise RnetError(f"{where} still running after the {SAFETY_TIMEOUT_S} s safety net") from exc
+    if proc.returncode != 0:
+        said = (proc.stdout + proc.stderr).strip().splitlines()
+        raise RnetError(f"{where}: exit code {proc.returncode}: {said[-1] if said else 'nothing printed'}")
+    printed = printed_figures(proc.stdout, corner["name"], FIGURES, where)
+    run_dir = root / out / "spec" / BENCH / corner["name"]
+    check_ports(run_dir / "cells.spice", ports)
+    log_path = run_dir / "run.log"
+    if not log_path.is_file():
+        raise RnetError(f"{where}: no log {log_path}")
+    logged = parse_log(log_path.read_text(errors="replace"), FIGURES, [float(corner["temp"])],
+                       f"{where} (log {log_path})")
+    check_agree(printed, logged, where)
+    return logged
 
+
+def run_corners(config: Path, corners: list[dict], ports: list[str], jobs: int, *,
+                root: Path = REPO) -> dict[tuple[str, str], dict[str, float]]:
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {(c["name"], net): pool.submit(run_sim, config, c, net, RUNS / config.stem / f"{c['name']}-{net}",
+                                                 ports, root=root)
+                   for c in corners for net in NETLISTS}
+        return {key: f.result() for key, f in futures.items()}
+
+
+# crossings figures, kept between runs
+
+def write_crossings(path: Path, results: dict[tuple[str, str], dict[str, float]]) -> None:
+    out = io.StringIO()
+    out.write(f"# written by `{CROSSINGS_COMMAND}` (lizampsizer/rnet_report.py); do not edit, run it again\n")
+    w = csv.writer(out, lineterminator="\n")
+    w.writerow(["corner", "netlist", *FIGURES])
+    for (name, net), figs in results.items():
+        w.writerow([name, net, *(repr(figs[f]) for f in FIGURES)])
+    path.write_text(out.getvalue())
+
+
+def read_crossings(path: Path, corners: list[dict]) -> dict[tuple[str, str], dict[str, float]]:
+    """The crossings' figures as written; every crossing and netlist once, every figure a finite float."""
+    if not path.is_file():
+        raise RnetError(f"{path} is missing: run `{CROSSINGS_COMMAND}`")
+    lines = [ln for ln in path.read_text(errors="replace").splitlines() if ln and not ln.startswith("#")]
+    rows = list(csv.reader(lines))
+    if not rows or rows[0] != ["corner", "netlist", *FIGURES]:
+        raise RnetError(f"{path}: header {rows[0] if rows else 'missing'}, want corner, netlist, {', '.join(FIGURES)}")
+    results = {}
+    for row in rows[1:]:
+        if len(row) != 2 + len(FIGURES):
+            raise RnetError(f"{path}: row {row} has {len(row)} fields, want {2 + len(FIGURES)}")
+        key = (row[0], row[1])
+        if key in results:
+            raise RnetError(f"{path}: {row[0]}, {row[1]} stands twice")
+        figs = {}
+        for fig, text in zip(FIGURES, row[2:]):
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise RnetError(f"{path}: {row[0]}, {row[1]}: {fig} = {text} is not a number")
+            figs[fig] = value
+        results[key] = figs
+    want = {(c["name"], net) for c in corners for net in NETLISTS}
+    if set(results) != want:
+        missing = sorted(want - set(results))
+        extra = sorted(set(results) - want)
+        raise RnetError(f"{path}: missing {missing}, not crossings {extra}; run `{CROSSINGS_COMMAND}`")
+    return {key: results[key] for key in sorted(want, key=lambda k: ([c["name"] for c in corners].index(k[0]),
+                                                                     NETLISTS.index(k[1])))}
+
+
+# temperature of one unit
 
 def _tag(t: float) -> str:
     return f"m{-t:g}c" if t < 0 else f"{t:g}c"
 
 
 def kit_tc(kit: str = "sky130A") -> dict[str, float]:
-    """tc1, tc2 and tnom of the res_xhigh_po body and heads at nominal rs, from the kit's text.
+    """tc1, tc2 and tnom of the res_xhigh_po body and heads at nominal rs, as the kit's model text gives them.
 
-    The body's tc1 is an expression of the sheet resistance; its numbers are read,
-    and any other form of the lines is an error (the hand value holds for these).
+    The body's tc1 is an expression of the sheet resistance. Lines of any other form fail, because the hand
+    value holds only for these.
     """
     combined = spice.kit_lib(kit).parent
     model = (combined / "continuous" / "models_resistors.spice").read_text(errors="replace")
@@ -228,22 +254,25 @@ def tc_factor(tc1: float, tc2: float, tnom: float, t: float) -> float:
     return 1 + tc1 * d + tc2 * d * d
 
 
-def tc_deck(device: str, l_um: float, r_ref: float, tc: dict) -> str:
+def tc_deck(lib: Path, device: str, l_um: float, r_ref: float, tc: dict) -> str:
     """One unit (body and heads apart), a plain resistor with the body's tc, and the same as r={expr with v()}."""
     hi, lo = TC_BIAS_V
     lines = [
-        "* rnet_tc: one res_xhigh_po unit at -40, 27 and 85 C, tt; generated by lizampsizer/rnet_report.py",
-        f".include {DUT_FILE}",
+        "* rnet_tc: one res_xhigh_po unit at -40, 27 and 85 C, tt; written by lizampsizer/rnet_report.py",
+        f".lib {lib} tt",
         f"Vua ua 0 {hi:g}",
         f"Vub ub 0 {lo:g}",
         f"Xu ua ub 0 {device} l={l_um:g} mult=1 m=1",
-        "* What the body's model gives a resistor of a fixed value ...",
+        "",
+        "* the body's model on a resistor of fixed value",
         f"Vp p 0 {hi - lo:g}",
         f"Rplain p 0 rtc_body {r_ref:.2f}",
-        "* ... and a resistor whose r is an expression of a node voltage, as the kit's body is.",
+        "",
+        "* the same with r an expression of a node voltage, as the kit writes the body",
         f"Vq q 0 {hi - lo:g}",
         f"Rexpr q 0 rtc_body r={{{r_ref:.2f}*(1+0*v(q))}}",
         f".model rtc_body r tc1={tc['body_tc1']:.6g} tc2={tc['body_tc2']:.6g} tnom={tc['body_tnom']:g}",
+        "",
         ".control",
     ]
     for t in TC_TEMPS_C:
@@ -265,16 +294,18 @@ def tc_figures() -> list[str]:
     return [f"{k}_{_tag(t)}" for t in TC_TEMPS_C for k in ("r_unit", "r_body", "r_plain", "r_expr")]
 
 
-def run_tc(sizes: dict, corners: list[dict], *, runs_dir: Path | None = None) -> dict:
-    """The unit over temperature at tt against the hand value with the model's tc1 and tc2."""
+def run_tc(sizes: dict, *, runs_dir: Path | None = None) -> dict:
+    """The unit over temperature at the kit's tt against the hand value with the model's tc1 and tc2.
+
+    The run sweeps temperature inside one deck on the kit's own tt section. It is no bench of signoff, which
+    runs only benches that hold a cell of the configuration.
+    """
     kit = sizes["kit"]
-    tt = next((c for c in corners if c["name"] == "tt"), None)
-    if tt is None or "res" in tt:
-        raise RnetError("the limits file has no tt corner of nominal res and cap")
     tc = kit_tc(kit)
     r_ref = sizes["unit"]["r_ohm"]
-    figs, _ = run_ngspice("rnet_tc", tc_deck(sizes["device"], sizes["unit"]["l_um"], r_ref, tc),
-                          corner_models(tt, kit), tc_figures(), list(TC_TEMPS_C), runs_dir=runs_dir)
+    deck = tc_deck(spice.kit_lib(kit), sizes["device"], sizes["unit"]["l_um"], r_ref, tc)
+    log, run_dir = spice.run_files("rnet_tc", deck, runs_dir=runs_dir)
+    figs = parse_log(log, tc_figures(), list(TC_TEMPS_C), f"{run_dir / 'rnet_tc.spice'} (log {run_dir / 'ngspice.log'})")
 
     def f_b(t: float) -> float:
         return tc_factor(tc["body_tc1"], tc["body_tc2"], tc["body_tnom"], t)
@@ -282,9 +313,8 @@ def run_tc(sizes: dict, corners: list[dict], *, runs_dir: Path | None = None) ->
     def f_h(t: float) -> float:
         return tc_factor(tc["head_tc1"], tc["head_tc2"], tc["head_tnom"], t)
 
-    # The model's r values hold at tnom. ngspice keeps the body at that value at
-    # every temperature (the finding), so the body it gives is its tnom value; the
-    # heads it does scale, so their tnom value is the 27 C one over their factor.
+    # ngspice holds the body at its tnom value at every temperature (the finding) but scales the heads, so the
+    # heads' tnom value is their 27 C value over their factor.
     t0 = 27.0
     body_tnom = figs[f"r_body_{_tag(t0)}"]
     heads_tnom = (figs[f"r_unit_{_tag(t0)}"] - body_tnom) / f_h(t0)
@@ -304,8 +334,7 @@ def run_tc(sizes: dict, corners: list[dict], *, runs_dir: Path | None = None) ->
     return {"tc": tc, "r_ref": r_ref, "rows": rows}
 
 
-# --- hand values and the report -------------------------------------------------
-
+# hand values and the report
 
 def hand_tt(sizes: dict) -> dict[str, float]:
     """units * unit r_ohm (the sizes file's tt, 27 C fit), and the ratios they give."""
@@ -320,15 +349,20 @@ def _row(label: str, f: dict) -> str:
             f" {f['r2_over_r1']:.6f} | {f['g_main']:.5f} | {f['x_over_inp']:.6f} |")
 
 
-def _corner_words(c: dict) -> str:
-    if "res" in c:
-        return (f"fets {c['process']}, res {c['res']}, cap {c['cap']}: kit section {c['process']}"
-                f" with the res_{c['res']} and cap_{c['cap']} files")
-    return f"fets {c['process']}, res and cap nominal: kit section {c['process']}"
+def _corner_row(c: dict) -> str:
+    rescap = f"{c['res']}, {c['cap']}" if "res" in c else "nominal"
+    return f"| {c['name']} | {c['process']} | {rescap} | {float(c['temp']):g} | {float(c['vdd']):g} |"
+
+
+def _gain_line(g: list[float], gmin: float, gmax: float, where: str) -> str:
+    if gmin <= min(g) and max(g) <= gmax:
+        return (f"- G over {where}: {min(g):.5f} to {max(g):.5f}, inside {MAIN_CL_GAIN_ROW} ({gmin:g} to {gmax:g} V/V)"
+                f" with {min(min(g) - gmin, gmax - max(g)):.3f} V/V to spare.")
+    return f"- G over {where}: {min(g):.5f} to {max(g):.5f}, OUTSIDE {MAIN_CL_GAIN_ROW} ({gmin:g} to {gmax:g} V/V)."
 
 
 def ngspice_version() -> str:
-    """"ngspice-45" or the like, from `ngspice -v`; "ngspice" when it prints no version."""
+    """"ngspice 45" or the like, from `ngspice -v`; "ngspice" when it prints no version."""
     try:
         out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
     except (OSError, subprocess.TimeoutExpired):
@@ -337,7 +371,8 @@ def ngspice_version() -> str:
     return f"ngspice {m.group(1)}" if m else "ngspice"
 
 
-def render(sizes: dict, corners: list[dict], results: dict, tc: dict, limits: dict, version: str = "ngspice") -> str:
+def render(sizes: dict, corners: list[dict], results: dict, crossings: list[dict], crossing_results: dict,
+           tc: dict, limits: dict, version: str = "ngspice") -> str:
     row = next((s for s in limits.get("spec", []) if s.get("name") == MAIN_CL_GAIN_ROW), None)
     if row is None:
         raise RnetError(f"the limits file has no spec row {MAIN_CL_GAIN_ROW}")
@@ -347,16 +382,17 @@ def render(sizes: dict, corners: list[dict], results: dict, tc: dict, limits: di
     counts = ", ".join(f"{n} {sizes['resistors'][n]['units']}" for n in RESISTORS)
     tt_s = results[("tt", "schematic")]
     sub_term = tt_s["r4_ohm"] / hand["r4_ohm"] - 1
-    L = []
-    L += [
+    L = [
         "# scamp_rnet over corners: schematic and extracted",
         "",
-        f"Written by `{COMMAND}` (lizampsizer/rnet_report.py, bench benches/rnet_dc.sp); do not edit, run it again.",
-        f"Every number below comes from that command: one {version} run per corner and netlist, one thread, each in",
-        "build/runs/rnet_dc-*, and one run build/runs/rnet_tc-* for the temperature table.",
+        f"Written by `{COMMAND}` (lizampsizer/rnet_report.py, bench benches/{BENCH}.sp); do not edit, run it again.",
+        f"The corner figures come from that command: `signoff sim {CONFIG} {BENCH} --corner NAME` once per corner, with",
+        f"`--schematic` and without, one {version} run each on one core, in {RUNS}/scamp/. The crossings' figures come",
+        f"from `{CROSSINGS_COMMAND}` (below) and the temperature table from one run of a unit, build/runs/rnet_tc-*.",
         "",
-        f"Netlists: schematic build/netlist/{CELL}.spice (xschem); extracted build/extracted/{CELL}.spice",
-        f"(`signoff extract signoff/scamp.toml {CELL}`, flat, wiring capacitances only, so DC sees the devices' l).",
+        f"Netlists: the schematic build/netlist/{CELL}.spice (xschem), and the layout as `signoff sim` extracts it",
+        "(Magic, flat, wiring capacitances only, so DC sees the devices' l). Each run's netlist is",
+        f"spec/{BENCH}/CORNER/cells.spice in its folder, and its .subckt ports are checked against the bench's order.",
         f"Sizes: {sizes['device']}, unit l = {unit['l_um']:g} um, {unit['r_ohm']:g} ohm (tt, 27 C, 0.1 V across,"
         " r1 end and body",
         f"at 0 V); units {counts}.",
@@ -370,29 +406,21 @@ def render(sizes: dict, corners: list[dict], results: dict, tc: dict, limits: di
         "",
         "## Corners",
         "",
-        "| corner | temp (C) | models |",
-        "|---|---|---|",
+        "| corner | fets | res, cap | temp (C) | supply (V) |",
+        "|---|---|---|---|---|",
     ]
-    for c in corners:
-        L.append(f"| {c['name']} | {float(c['temp']):g} | {_corner_words(c)} |")
+    L += [_corner_row(c) for c in corners]
     L += [
         "",
-        "The corners' supplies play no part: the bench has no supply, only the bias above.",
-        "",
-        "The specification wants ss with res and cap high and ff with res and cap low. The kit's combined library has",
-        "no such section: its ss and ff carry nominal res and cap, and hh and ll carry high or low res and cap with tt",
-        "fets. Each kit section is the same list of files: fet parameters, res and cap parameters, the models, the fet",
-        "corner's legacy files, the rescap files. The report takes the kit's own ss (ff) section and swaps",
-        "parameters_res_nom, parameters_cap_nom and rescap/res_typical__cap_typical(__lin) for the high (low) files,",
-        "each swap hitting exactly one line (else it fails). Loading hh after ss instead would define every model and",
-        "parameter twice, and ss or hh alone is the wrong corner for a bench with fets. For these resistors only the",
-        "res files count (sw_polycd of the fet file moves weff by 1e-8 um): ss with res high gives the hh section's",
-        "R1..R4 to the ohm (`python3 -m lizampsizer.rnet_report --compare-kit-sections`), ff with res low the ll",
-        "section's, and the fets stay the ss (ff) section's own lines.",
+        "The models are those that `signoff sim` supplies for each corner: the fet corner's files of the kit's combined",
+        "library with the res and cap parameter and rescap files of the corner's res and cap (nominal where the",
+        "corner names none). Each run's deck, spec/rnet_dc/CORNER/run.sp, lists them. The supply plays no part,",
+        "because the bench has no supply, only the bias above, so each corner runs in its own `signoff sim`.",
         "",
         "## Figures",
         "",
-        f"All from `{COMMAND}`. R in ohm; G = 1 + R4/R3; X/INP with V0 as its 0.",
+        f"All from `{COMMAND}`, read from each run's log at ten digits and checked against the five that",
+        "`signoff sim` prints. R in ohm; G = 1 + R4/R3; X/INP with V0 as its 0.",
         "",
         "| corner, netlist | R1 | R2 | R3 | R4 | R2/R1 | G | X/INP |",
         "|---|---|---|---|---|---|---|---|",
@@ -418,10 +446,7 @@ def render(sizes: dict, corners: list[dict], results: dict, tc: dict, limits: di
         f"- R1 over corners and netlists: {spread['1'][0]:.0f} to {spread['1'][1]:.0f} ohm"
         f" ({spread['1'][0] / hand['r1_ohm'] - 1:+.1%} to {spread['1'][1] / hand['r1_ohm'] - 1:+.1%});",
         "  R2, R3 and R4 move by the same factor, so the ratios hold.",
-        f"- G over corners and netlists: {min(g):.5f} to {max(g):.5f}, inside {MAIN_CL_GAIN_ROW} ({gmin:g} to {gmax:g} V/V)"
-        f" with {min(min(g) - gmin, gmax - max(g)):.3f} V/V to spare."
-        if gmin <= min(g) and max(g) <= gmax else
-        f"- G over corners and netlists: {min(g):.5f} to {max(g):.5f}, OUTSIDE {MAIN_CL_GAIN_ROW} ({gmin:g} to {gmax:g} V/V).",
+        _gain_line(g, gmin, gmax, "corners and netlists"),
         "",
         "| figure | specification row it feeds |",
         "|---|---|",
@@ -430,6 +455,35 @@ def render(sizes: dict, corners: list[dict], results: dict, tc: dict, limits: di
         "| G, X/INP | pred_gains (1 + R4/R3 and H(0) among the tool's predicted DC gains) |",
         "| R2/R1 | pred_zero (the zero of H at -w0 R1/R2) |",
         "| R1 + R2 | none: the source-resistance threshold (R1 + R2)/(A_A0 - 1) of the Rs-sweep report |",
+        "",
+        "## Crossings",
+        "",
+        f"The crossings of the specification's ranges are corners of {CROSSINGS_CONFIG}, which includes {CONFIG}.",
+        "Each changes one thing against a corner of the specification: the supply, the temperature, or the res",
+        "and cap corner against the fets.",
+        "",
+        "| crossing | fets | res, cap | temp (C) | supply (V) |",
+        "|---|---|---|---|---|",
+    ]
+    L += [_corner_row(c) for c in crossings]
+    L += [
+        "",
+        f"Figures from `{CROSSINGS_COMMAND}`, which runs `signoff sim {CROSSINGS_CONFIG} {BENCH} --corner NAME`",
+        f"with `--schematic` and without and keeps the figures in {CROSSINGS_CSV.relative_to(REPO)}. It is run outside CI;",
+        f"`{COMMAND}` renders the table from that file.",
+        "",
+        "| crossing, netlist | R1 | R2 | R3 | R4 | R2/R1 | G | X/INP |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for c in crossings:
+        for net in NETLISTS:
+            L.append(_row(f"{c['name']}, {net}", crossing_results[(c["name"], net)]))
+    cross = list(crossing_results.values())
+    L += [
+        "",
+        f"- R1 over crossings and netlists: {min(r['r1_ohm'] for r in cross):.0f} to"
+        f" {max(r['r1_ohm'] for r in cross):.0f} ohm. Only the res corner moves it, as at the corners.",
+        _gain_line([f["g_main"] for f in cross], gmin, gmax, "crossings and netlists"),
         "",
         "## Temperature",
         "",
@@ -440,7 +494,8 @@ def render(sizes: dict, corners: list[dict], results: dict, tc: dict, limits: di
     L += [
         f"One run at tt (`{COMMAND}`, build/runs/rnet_tc-*): one unit, l = {unit['l_um']:g} um, ends at"
         f" {TC_BIAS_V[0]:.2f} and {TC_BIAS_V[1]:.2f} V,",
-        "body at 0 V, at -40, 27 and 85 C. The kit gives the unit's body (models_resistors.spice, `.model resbody`)",
+        "body at 0 V, at -40, 27 and 85 C, on the kit's own tt section. It is no bench of `signoff sim`, which runs",
+        "only benches that hold a cell. The kit gives the unit's body (models_resistors.spice, `.model resbody`)",
         f"tc1 = -1.47e-3 - 5e-7 rs = {t['body_tc1']:.3e}/K at rs = {t['rs_nom']:g} ohm/sq, tc2 = {t['body_tc2']:g}/K^2,"
         f" tnom = {t['body_tnom']:g} C,",
         f"and its two heads tc1 = {t['head_tc1']:g}/K, tc2 = {t['head_tc2']:g}/K^2. Hand value: body and heads at tnom,"
@@ -490,65 +545,38 @@ def render(sizes: dict, corners: list[dict], results: dict, tc: dict, limits: di
         "",
         "## Checks",
         "",
-        "tests/test_rnet_report.py (`python3 -m pytest -q tests/test_rnet_report.py`): the schematic at tt against",
-        "units times the unit's r_ohm (1 %) and G against 1.5 (0.5 %), which a swap of R3 and R4 fails (G = 3);",
-        "a network of unequal counts (R1 4, R2 8, R3 3, R4 1 units) through the same bench, each resistor against its",
-        "own count, which a swapped R1/R2 or R3/R4 sense in the bench or its ports fails; the extracted netlist",
-        "after its own `signoff extract`, against the same hand values and against the schematic; the file lists of",
-        "the composed ss and ff corners against the kit's hh and ll sections; the parser failing on a missing figure,",
-        "a garbled value, an error line and a wrong temperature; a missing netlist and a netlist of another port order",
-        "failing.",
+        "tests/test_rnet_report.py (`python3 -m pytest -q tests/test_rnet_report.py`), each at tt through `signoff sim`:",
+        "the schematic against units times the unit's r_ohm (1 %) and G against 1.5 (0.5 %), which a swap of R3 and R4",
+        "fails (G = 3); a network of unequal counts (R1 4, R2 8, R3 3, R4 1 units) in a configuration of its own,",
+        "each resistor against its own count, which a swapped R1/R2 or R3/R4 sense in the bench or its ports fails;",
+        "the extracted netlist against the same hand values and against the schematic. The reading of `signoff sim`",
+        "fails on a missing or garbled printed figure, a printed figure that disagrees with the log, a log cut short,",
+        "garbled or at another temperature, a failed run, and a netlist of another port order. The crossings file",
+        "fails when missing, garbled, short of a crossing or holding one twice.",
         "",
     ]
     return "\n".join(L)
 
 
-# --- command --------------------------------------------------------------------
-
-
-def compare_kit_sections(sizes: dict, corners: list[dict], netlist: Path, runs_dir: Path | None = None) -> list[str]:
-    """R at the composed ss and ff against the kit's hh and ll sections at the same temperature."""
-    out = []
-    for name, section in (("ss", "hh"), ("ff", "ll")):
-        c = next(c for c in corners if c["name"] == name)
-        kit_c = {"name": f"{section}@{c['temp']:g}C", "process": section, "temp": c["temp"]}
-        a = run_bench(netlist, c, kit=sizes["kit"], ports=sizes["ports"], runs_dir=runs_dir)
-        b = run_bench(netlist, kit_c, kit=sizes["kit"], ports=sizes["ports"], runs_dir=runs_dir)
-        out.append(f"{name} (composed) against kit section {section}, {c['temp']:g} C: "
-                   + ", ".join(f"{k} {a[k]:.6g} / {b[k]:.6g}" for k in FIGURES[:4]))
-    return out
-
-
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m lizampsizer.rnet_report",
                                 description="scamp_rnet over corners, schematic and extracted; writes the report.")
-    p.add_argument("--out", type=Path, default=REPO / "doc" / "scamp_rnet.md", help="report to write")
-    p.add_argument("--sizes", type=Path, default=SIZES)
-    p.add_argument("--limits", type=Path, default=LIMITS)
-    p.add_argument("--schematic", type=Path, default=NETLISTS["schematic"])
-    p.add_argument("--extracted", type=Path, default=NETLISTS["extracted"])
-    p.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each (default 2)")
-    p.add_argument("--compare-kit-sections", action="store_true",
-                   help="only compare the composed ss and ff with the kit's hh and ll sections (4 runs)")
+    p.add_argument("--out", type=Path, default=REPORT, help="report to write")
+    p.add_argument("--crossings", action="store_true",
+                   help=f"also run the crossings of {CROSSINGS_CONFIG} and write {CROSSINGS_CSV.relative_to(REPO)}")
+    p.add_argument("--jobs", type=int, default=2, help="signoff sim runs at once, one core each (default 2)")
     args = p.parse_args(argv)
     try:
-        sizes = json.loads(args.sizes.read_text())
-        limits = load_limits(args.limits)
-        corners = load_corners(args.limits)
-        if args.compare_kit_sections:
-            print("\n".join(compare_kit_sections(sizes, corners, args.schematic)))
-            return 0
-        nets = {"schematic": args.schematic, "extracted": args.extracted}
-        for path in nets.values():  # fail before any run
-            check_netlist(path, sizes["ports"])
-        jobs = [(c, net) for c in corners for net in nets]
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futs = {(c["name"], net): pool.submit(run_bench, nets[net], c, kit=sizes["kit"], ports=sizes["ports"])
-                    for c, net in jobs}
-            fut_tc = pool.submit(run_tc, sizes, corners)
-            results = {k: f.result() for k, f in futs.items()}
-            tc = fut_tc.result()
-        text = render(sizes, corners, results, tc, limits, ngspice_version())
+        sizes = json.loads(SIZES.read_text())
+        limits = load_toml(LIMITS)
+        corners = corners_of(LIMITS)
+        crossings = corners_of(CROSSINGS_CONFIG)
+        if args.crossings:
+            write_crossings(CROSSINGS_CSV, run_corners(CROSSINGS_CONFIG, crossings, sizes["ports"], args.jobs))
+        crossing_results = read_crossings(CROSSINGS_CSV, crossings)
+        results = run_corners(CONFIG, corners, sizes["ports"], args.jobs)
+        tc = run_tc(sizes)
+        text = render(sizes, corners, results, crossings, crossing_results, tc, limits, ngspice_version())
     except (RnetError, spice.SpiceError, spice.KitError, OSError, KeyError, ValueError) as exc:
         print(f"rnet_report: error: {exc}", file=sys.stderr)
         return 1

@@ -1,9 +1,4 @@
-"""One ngspice deck in batch, in its own run folder, with the kit's models loaded.
-
-A run either returns every figure it was asked for or raises SpiceError; nothing
-partial comes back. Figures are `name = value` lines in the log (ngspice's
-`print` of a scalar writes exactly that).
-"""
+"""Batch ngspice: one deck in its own run folder, with the kit's models."""
 
 from __future__ import annotations
 
@@ -15,14 +10,14 @@ import tempfile
 from pathlib import Path
 
 DEFAULT_PDK_ROOT = "/opt/pdk"
-# A hung ngspice must not hang CI forever; no deck of this tool comes near it.
-# It is a safety net that raises, not a limit on the work of a run.
+# A hung ngspice must not hang CI; no deck of this tool comes near it, so it raises rather than limits work.
 SAFETY_TIMEOUT_S = 1800
 
 # The combined library loads several times faster than libs.tech/ngspice's and
 # wants these two settings (its own spinit says so).
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
+# ngspice's `print` of a scalar writes `name = value`
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 _ERROR = re.compile(r"(^\s*error\b|\berror:)", re.IGNORECASE)
 

@@ -1,13 +1,3 @@
-"""layout/devices.tcl (Magic) and layout/scamp_rnet.py (klayout.db): the GDS views of scamp_rnet.
-
-One Magic run draws the device cells from design/scamp_rnet.sizes.json into a temporary folder; the layout runs
-read that unit cell. klayout is not in the test's python3, so each GDS is read by PROBE in $PYTHON_EXE.
-
-The layout script names no instance, so PROBE maps units to resistors by the wiring: a unit with no via1 at its
-ends is a dummy; units joined by a metal2 net that carries no port label belong to one resistor, and the two port
-labels that resistor reaches name it (R1 reaches INP and X, and so on).
-"""
-
 import json
 import math
 import os
@@ -24,9 +14,13 @@ DEVICES_TCL = REPO / "layout" / "devices.tcl"
 PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
 PYTHON_EXE = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 MAGIC_RC = Path(PDK_ROOT) / "sky130A/libs.tech/magic/sky130A.magicrc"
-# The device cells besides the unit, as layout/layout.mk lists them (test_device_cells_as_in_makefile).
+# device cells besides the unit, as layout/layout.mk lists them
 OTHER_CELLS = ["dev_nfet_g5v0d10v5_w10_l2_nf4", "dev_pfet_g5v0d10v5_w10_l2_nf4", "dev_cap_mim_m3_1_w10_l10"]
 
+# klayout is not in the test's python3, so PROBE reads each GDS in $PYTHON_EXE.
+# The layout names no instance, so PROBE tells units apart by their wiring: a unit with no via1 at its ends is a
+# dummy, units joined by a metal2 net with no port label belong to one resistor, and the two port labels that
+# resistor reaches name it (R1 reaches INP and X).
 PROBE = r'''
 import json
 import sys
@@ -161,9 +155,7 @@ def devices(tmp_path_factory, design):
     return out, proc
 
 
-# --- layout/devices.tcl -------------------------------------------------------------------------------------------
-
-
+# Magic device cells
 def test_device_cells_as_in_makefile():
     mk = (REPO / "layout/layout.mk").read_text()
     for cell in OTHER_CELLS:
@@ -212,9 +204,7 @@ def test_devices_fault_fails(fault, tmp_path):
     assert not out.exists() or not list(out.glob("*.gds"))
 
 
-# --- layout/scamp_rnet.py: builds, and what it builds -------------------------------------------------------------
-
-
+# layout builds
 def check_layout(sizes, got):
     """The probe's view of a layout against its sizes file."""
     assert got["tops"] == [sizes["cell"]]
@@ -326,9 +316,7 @@ def test_probe_sees_planted_bug(bug, design, devices, tmp_path):
         check_layout(sizes, probe(out, tmp_path))
 
 
-# --- layout/scamp_rnet.py: refuses --------------------------------------------------------------------------------
-
-
+# layout refusals
 def _order(row, old, new, last=False):
     def edit(d):
         order = next(a for a in d["arrays"] if a["name"] == row)["order"]

@@ -1,12 +1,3 @@
-"""xschem/check_netlist.py: the netlist of xschem/scamp_rnet.sch against design/scamp_rnet.sizes.json.
-
-The real netlist is made fresh by xschem (the command of xschem/xschem.mk) into a temporary folder. Each fault
-is one edit of that fresh netlist (or of the sizes file), so no fault case can go stale when the design is resized;
-each edit asserts that it found what it edits. The R1/R2 swap at X needs unequal counts: the committed cases
-tests/cases/rnet_r1_5_r2_7.* and rnet_r1_7_r2_5.* (R1 < R2 and R1 > R2) each pass with their own sizes file and
-fail with the other.
-"""
-
 import json
 import os
 import re
@@ -65,9 +56,8 @@ def write_case(tmp_path, name, text, how):
     return path
 
 
-# --- edits of the fresh netlist ---------------------------------------------------------------------------------
-
-
+# Each netlist fault is an edit of the netlist xschem has just written, so no case goes stale when the design is
+# resized. Each edit asserts that it found what it edits.
 def _units(lines, res):
     return [i for i, line in enumerate(lines) if line.split()[:1] and line.split()[0].startswith(f"X{res}_")]
 
@@ -142,9 +132,7 @@ def shift_l(text, sizes, delta):
     return edit_card(text, "XR2_3", rf"\bL={re.escape(str(l_um))}(?=\s|$)", f"L={l_um + delta:.4f}")
 
 
-# --- the real netlist --------------------------------------------------------------------------------------------
-
-
+# real netlist
 def test_xschem_command_as_in_makefile():
     assert XSCHEM_MK_LINE in (REPO / "xschem/xschem.mk").read_text()
 
@@ -164,8 +152,7 @@ def test_l_written_with_trailing_zero_passes(fresh_netlist, sizes, tmp_path):
     assert run_check(SIZES, write_case(tmp_path, "l_trailing_zero", text, "L spelt with four decimals")).returncode == 0
 
 
-# --- faults in the netlist, each against the real sizes file -----------------------------------------------------
-
+# netlist faults
 FAULTS = {
     # name: (edit, how, [messages it must print]); n(res) is the unit count of the sizes file.
     "r1_one_too_few": (lambda t, s: drop_unit(t, s, "R1"), "R1 one unit short",
@@ -212,8 +199,8 @@ def test_netlist_fault_fails(fault, fresh_netlist, sizes, tmp_path):
     assert_fails(run_check(SIZES, write_case(tmp_path, fault, faulty, how)), *messages(n))
 
 
-# --- R1 and R2 swapped at X, unequal counts in both orders -------------------------------------------------------
-
+# The R1/R2 swap at X shows only with unequal counts: the committed cases (R1 < R2 and R1 > R2) each pass with
+# their own sizes file and fail with the other.
 SWAP = ("rnet_r1_5_r2_7", "rnet_r1_7_r2_5")
 
 
@@ -231,9 +218,7 @@ def test_r1_r2_swap_at_x(sizes_case, netlist_case):
                  f"R2 (X to V0): {got['R2']['units']} units in the netlist, {want['R2']['units']} in")
 
 
-# --- missing or garbled inputs, and faults on the sizes side -----------------------------------------------------
-
-
+# bad inputs and sizes faults
 def test_missing_netlist_fails(tmp_path):
     missing = tmp_path / "no_such.spice"
     assert_fails(run_check(SIZES, missing), str(missing))

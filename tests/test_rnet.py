@@ -1,8 +1,3 @@
-"""`lizampsizer size rnet`: unit fit, hand check against the kit model, bad inputs, interdigitation.
-
-Two ngspice runs in all: the tool's fit (module fixture) and one direct op of the unit.
-"""
-
 import itertools
 import json
 import os
@@ -28,9 +23,7 @@ def sized(tmp_path_factory):
     return json.loads(out.read_text())
 
 
-# --- the unit against the kit model ---------------------------------------
-
-
+# unit against the kit model
 def test_unit_against_direct_op(sized, tmp_path):
     """One unit of the chosen l, 1 V across, in its own ngspice run, not through spice.py."""
     unit, dev = sized["unit"], sized["device"]
@@ -104,8 +97,7 @@ def test_design_file_is_the_tools_output(sized):
            {k: v for k, v in sized.items() if k != "generated"}
 
 
-# --- bad input -------------------------------------------------------------
-
+# bad input
 BAD = [
     (["--r1"], ["--r1"]),                                               # missing value
     (["--r2", "abc"], ["--r2", "abc"]),                                 # garbled
@@ -160,9 +152,7 @@ def test_missing_pdk_root(tmp_path, capsys, monkeypatch):
     assert rc == 1 and "nopdk" in err and not out.exists()
 
 
-# --- spice.py failures, with a stand-in ngspice ----------------------------
-
-
+# spice.py failures
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """An `ngspice` on PATH that prints LOG and exits with RC, to reach each failure without a real run."""
@@ -198,8 +188,7 @@ def test_run_deck_failures(fake_ngspice, tmp_path, log, rc, message):
     assert str(runs) in str(exc.value) and "t.spice" in str(exc.value)
 
 
-# --- interdigitation -------------------------------------------------------
-
+# interdigitation
 CASES = [(2, 4), (4, 2), (6, 6), (2, 1), (1, 2), (3, 3), (1, 1), (3, 5), (5, 3), (7, 2), (6, 1)]
 
 

@@ -1,12 +1,5 @@
-"""benches/rnet_dc.sp through lizampsizer/rnet_report.py: figures against a hand calculation from the sizes file.
-
-Three ngspice runs, started together (one thread each): the schematic netlist at tt,
-a network of unequal counts written here, and the extracted netlist after its own
-`signoff extract`. What each check catches is in its docstring.
-"""
-
 import json
-import subprocess
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,19 +10,19 @@ from lizampsizer import spice
 
 REPO = Path(__file__).resolve().parents[1]
 SIZES = json.loads((REPO / "design" / "scamp_rnet.sizes.json").read_text())
+PORTS = SIZES["ports"]
 NETS = {"R1": ("INP", "X"), "R2": ("X", "V0"), "R3": ("M", "REF"), "R4": ("OUT", "M")}
-# Unequal counts, so that each resistor is told apart by its own value: with the
-# design's R1 = R2 a swap of R1 and R2 changes no figure.
+# Unequal counts tell each resistor apart: with the design's R1 = R2 a swap of R1 and R2 changes no figure.
 UNEQUAL = {"R1": 4, "R2": 8, "R3": 3, "R4": 1}
 
 
 def corner(name):
-    return next(c for c in rr.load_corners() if c["name"] == name)
+    return next(c for c in rr.corners_of(rr.LIMITS) if c["name"] == name)
 
 
-def network(counts, device, l_um):
+def network(counts, device, l_um, ports=PORTS):
     """scamp_rnet of the given unit counts in the schematic's convention (units in series, a to b)."""
-    lines = [f".subckt scamp_rnet {' '.join(SIZES['ports'])}"]
+    lines = [f".subckt scamp_rnet {' '.join(ports)}"]
     for name, (a, b) in NETS.items():
         n = counts[name]
         nodes = [a] + [f"{name.lower()}_{k}" for k in range(1, n)] + [b]
@@ -44,34 +37,48 @@ def hand(counts):
             "r2_over_r1": r["R2"] / r["R1"], "g_main": 1 + r["R4"] / r["R3"], "x_over_inp": r["R2"] / (r["R1"] + r["R2"])}
 
 
-def extract_then_run(tmp, tt):
-    """signoff extract into tmp, then the bench on what it wrote. A tool that cannot run fails the test."""
-    try:
-        proc = subprocess.run(["signoff", "extract", "signoff/scamp.toml", "scamp_rnet", "--to", str(tmp / "ext"),
-                               "--out", str(tmp / "ext_log")], cwd=REPO, capture_output=True, text=True, timeout=300)
-    except FileNotFoundError as exc:
-        raise AssertionError(f"signoff is not on PATH: {exc}") from exc
-    netlist = tmp / "ext" / "scamp_rnet.spice"
-    assert proc.returncode == 0 and netlist.is_file(), \
-        f"signoff extract failed (exit {proc.returncode}); make views first?\n{proc.stdout}\n{proc.stderr}"
-    return rr.run_bench(netlist, tt, kit=SIZES["kit"], ports=SIZES["ports"], runs_dir=tmp / "runs_ext")
+def own_project(root, netlist_text):
+    """A configuration of scamp_rnet alone whose schematic is the netlist given, with the bench and limits as here."""
+    (root / "signoff").mkdir(parents=True)
+    (root / "benches").mkdir()
+    shutil.copy(REPO / rr.LIMITS, root / rr.LIMITS)
+    shutil.copy(REPO / "benches" / "rnet_dc.sp", root / "benches" / "rnet_dc.sp")
+    if netlist_text is not None:
+        (root / "network.spice").write_text(netlist_text)
+    config = Path("signoff/network.toml")
+    (root / config).write_text('include = "signoff/scamp.limits.toml"\n\n[library]\ncells = ["scamp_rnet"]\n'
+                               'layout = ""\nschematic = "network.spice"\n\n'
+                               '[[bench]]\nname = "rnet_dc"\ndeck = "benches/rnet_dc.sp"\n')
+    return config
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("rnet_report")
     tt = corner("tt")
-    (tmp / "unequal.spice").write_text(network(UNEQUAL, SIZES["device"], SIZES["unit"]["l_um"]))
-    pool = ThreadPoolExecutor(max_workers=3)
-    futs = {
-        "schematic": pool.submit(rr.run_bench, rr.NETLISTS["schematic"], tt, kit=SIZES["kit"], ports=SIZES["ports"],
-                                 runs_dir=tmp / "runs_sch"),
-        "unequal": pool.submit(rr.run_bench, tmp / "unequal.spice", tt, kit=SIZES["kit"], ports=SIZES["ports"],
-                               runs_dir=tmp / "runs_uneq"),
-        "extracted": pool.submit(extract_then_run, tmp, tt),
+    device, l_um = SIZES["device"], SIZES["unit"]["l_um"]
+    unequal = own_project(tmp / "unequal", network(UNEQUAL, device, l_um))
+    swapped = own_project(tmp / "swapped", network(UNEQUAL, device, l_um, ["X", "INP", *PORTS[2:]]))
+    missing = own_project(tmp / "missing", None)
+    jobs = {
+        "schematic": (rr.CONFIG, "schematic", tmp / "sch", REPO),
+        "extracted": (rr.CONFIG, "extracted", tmp / "ext", REPO),
+        "unequal": (unequal, "schematic", Path("out"), tmp / "unequal"),
+        "swapped": (swapped, "schematic", Path("out"), tmp / "swapped"),
+        "missing": (missing, "schematic", Path("out"), tmp / "missing"),
     }
-    yield tmp, futs
-    pool.shutdown(wait=True)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {key: pool.submit(rr.run_sim, config, tt, net, out, PORTS, root=root)
+                   for key, (config, net, out, root) in jobs.items()}
+        done = {key: f.exception() or f.result() for key, f in futures.items()}
+    return tmp, done
+
+
+def figures(runs, key):
+    result = runs[1][key]
+    if isinstance(result, BaseException):
+        raise result
+    return result
 
 
 def check_against_hand(figs, counts):
@@ -81,51 +88,59 @@ def check_against_hand(figs, counts):
     assert figs["r2_over_r1"] == pytest.approx(h["r2_over_r1"], rel=0.005)
     assert figs["g_main"] == pytest.approx(h["g_main"], rel=0.005)
     assert figs["x_over_inp"] == pytest.approx(h["x_over_inp"], rel=0.005)
-    # The divider's own op against the resistances of the other: one sense for both.
+    # the divider's own op against the resistances of the other: one sense for both
     assert figs["x_over_inp"] == pytest.approx(figs["r2_ohm"] / (figs["r1_ohm"] + figs["r2_ohm"]), rel=1e-4)
 
 
-# --- the bench against the sizes file ---------------------------------------
-
+# the bench through signoff sim
 
 def test_schematic_tt_against_hand(runs):
-    """R1..R4 within 1 % of units * r_ohm; G within 0.5 % of 1.5.
-
-    Caught: a wrong unit count or l in the schematic, a factor in the bench's
-    current sense, R3 and R4 swapped (G = 3) or R4 shorted (G = 1).
-    """
-    figs = runs[1]["schematic"].result()
-    counts = {n: SIZES["resistors"][n]["units"] for n in NETS}
-    check_against_hand(figs, counts)
+    """Catches a wrong unit count or l in the schematic, a factor in the current sense, R3 and R4 swapped (G = 3)."""
+    figs = figures(runs, "schematic")
+    check_against_hand(figs, {n: SIZES["resistors"][n]["units"] for n in NETS})
     assert figs["g_main"] == pytest.approx(1.5, rel=0.005)
 
 
 def test_unequal_counts_each_resistor(runs):
-    """Each resistor against its own count (4, 8, 3, 1 units).
-
-    Caught: R1 and R2 (or R3 and R4) measured at each other's ports, which the
-    design's R1 = R2 hides (R2/R1 would read 0.5 here, X/INP 1/3, G 4).
-    """
-    check_against_hand(runs[1]["unequal"].result(), UNEQUAL)
+    """Catches R1 and R2 (or R3 and R4) measured at each other's ports, which the design's R1 = R2 hides."""
+    check_against_hand(figures(runs, "unequal"), UNEQUAL)
 
 
 def test_extracted_tt(runs):
-    """The layout's netlist, after its own extraction, against the hand values and the schematic (0.1 %)."""
-    figs = runs[1]["extracted"].result()
-    counts = {n: SIZES["resistors"][n]["units"] for n in NETS}
-    check_against_hand(figs, counts)
-    assert figs["g_main"] == pytest.approx(1.5, rel=0.005)
-    sch = runs[1]["schematic"].result()
+    """The layout as signoff extracts it, against the hand values and the schematic (0.1 %)."""
+    figs = figures(runs, "extracted")
+    check_against_hand(figs, {n: SIZES["resistors"][n]["units"] for n in NETS})
+    sch = figures(runs, "schematic")
     for name in rr.FIGURES:
         assert figs[name] == pytest.approx(sch[name], rel=1e-3), name
 
 
-def test_schematic_run_log_garbled(runs):
-    """The real tt log, cut short or with a value garbled, fails the parser."""
-    runs[1]["schematic"].result()
-    log = next((runs[0] / "runs_sch").glob("rnet_dc-*/ngspice.log")).read_text()
-    ok = rr.parse_log(log, rr.FIGURES, [27.0], "tt")
-    assert set(ok) == set(rr.FIGURES)
+def test_swapped_ports_fail(runs):
+    """A schematic whose ports come in another order would be driven at the wrong nets; signoff sim runs it."""
+    with pytest.raises(rr.RnetError, match="ports X INP"):
+        figures(runs, "swapped")
+
+
+def test_missing_schematic_fails(runs):
+    with pytest.raises(rr.RnetError, match="exit code 1"):
+        figures(runs, "missing")
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(rr.RnetError, match="no corner nocorner"):
+        rr.run_sim(rr.CONFIG, {"name": "nocorner", "temp": 27}, "schematic", tmp_path / "out", PORTS)
+
+
+def test_unknown_netlist_kind_fails(tmp_path):
+    with pytest.raises(rr.RnetError, match="netlist 'layout'"):
+        rr.run_sim(rr.CONFIG, corner("tt"), "layout", tmp_path / "out", PORTS)
+
+
+def test_run_log_garbled(runs):
+    """The real tt log, cut short, with a value garbled or at another temperature, fails the parser."""
+    figures(runs, "schematic")
+    log = (runs[0] / "sch" / "spec" / "rnet_dc" / "tt" / "run.log").read_text()
+    assert set(rr.parse_log(log, rr.FIGURES, [27.0], "tt")) == set(rr.FIGURES)
     with pytest.raises(spice.SpiceError, match="r3_ohm missing"):
         rr.parse_log(log[:log.index("r3_ohm =")], rr.FIGURES, [27.0], "cut")
     garbled = "\n".join("g_main = 1.5.0x" if ln.startswith("g_main =") else ln for ln in log.splitlines())
@@ -135,68 +150,141 @@ def test_schematic_run_log_garbled(runs):
         rr.parse_log(log, rr.FIGURES, [-40.0], "wrong temperature")
 
 
-# --- the parser and the inputs, no ngspice ------------------------------------
+# what signoff sim prints
 
-LOG = """Circuit: * rnet_dc
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-r1_ohm = 2.997652e+05
-r2_ohm = 2.997625e+05
-"""
-
-
-def test_parser_missing_figure():
-    assert rr.parse_log(LOG, ["r1_ohm", "r2_ohm"], [27.0], "log")["r2_ohm"] == pytest.approx(299762.5)
-    with pytest.raises(spice.SpiceError, match="r3_ohm missing"):
-        rr.parse_log(LOG, ["r1_ohm", "r3_ohm"], [27.0], "log")
+PRINTED = ("Note: something\n"
+           "rnet_dc tt: r1_ohm=2.9976e+05, r2_ohm=2.9976e+05, r3_ohm=99920, r4_ohm=49962, r2_over_r1=0.99999,"
+           " g_main=1.5, x_over_inp=0.50001\n"
+           "Not a sign-off. Schematic of scamp_rnet; runs in build/x/spec\n")
 
 
-@pytest.mark.parametrize("bad, match", [
-    (LOG.replace("2.997625e+05", "nan"), "not a number"),
-    (LOG.replace("2.997625e+05", "2.99x"), "not a number"),
-    (LOG.replace("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", ""), "TEMP"),
-    (LOG + "Error: unknown subckt: xr inp x v0 out m ref 0 scamp_rnet\n", "unknown subckt"),
-    ("", "TEMP"),
+def test_printed_figures_read():
+    got = rr.printed_figures(PRINTED, "tt", rr.FIGURES, "sim")
+    assert got["r3_ohm"] == 99920.0 and got["g_main"] == 1.5
+
+
+@pytest.mark.parametrize("text, match", [
+    (PRINTED.replace(" r3_ohm=99920,", ""), "r3_ohm missing"),
+    (PRINTED.replace("r3_ohm=99920", "r3_ohm=99.9x"), "r3_ohm = 99.9x is not a number"),
+    (PRINTED.replace("r3_ohm=99920", "r3_ohm=nan"), "not a number"),
+    (PRINTED.replace("r3_ohm=99920", "r3_ohm 99920"), "no figure"),
+    (PRINTED.replace("rnet_dc tt:", "rnet_dc ss:"), "0 lines"),
+    (PRINTED + PRINTED.splitlines()[1] + "\n", "2 lines"),
+    ("", "0 lines"),
 ])
-def test_parser_garbled(bad, match):
-    with pytest.raises(spice.SpiceError, match=match):
-        rr.parse_log(bad, ["r1_ohm", "r2_ohm"], [27.0], "log")
+def test_printed_figures_garbled(text, match):
+    with pytest.raises(rr.RnetError, match=match):
+        rr.printed_figures(text, "tt", rr.FIGURES, "sim")
 
 
-def test_missing_netlist_fails(tmp_path):
+def test_printed_against_log():
+    """Five printed digits agree with the log's ten; a figure off by just over 1e-4 or by a factor 2 fails."""
+    logged = {"r1_ohm": 299762.54096}
+    rr.check_agree({"r1_ohm": 2.9976e5}, logged, "sim")
+    rr.check_agree({"r1_ohm": 299762.54096 * (1 + 0.99e-4)}, logged, "sim")
+    for printed in (299762.54096 * (1 + 1.01e-4), 299762.54096 * (1 - 1.01e-4), 2 * 299762.54096):
+        with pytest.raises(rr.RnetError, match="r1_ohm printed"):
+            rr.check_agree({"r1_ohm": printed}, logged, "sim")
+
+
+def test_ports_of_the_simulated_netlist(tmp_path):
+    cells = tmp_path / "cells.spice"
     with pytest.raises(rr.RnetError, match="missing"):
-        rr.run_bench(tmp_path / "none.spice", corner("tt"), runs_dir=tmp_path)
-    assert not list(tmp_path.iterdir())  # failed before any run
-
-
-def test_port_order_fails(tmp_path):
-    """A netlist whose ports come in another order would be driven at the wrong nets."""
+        rr.check_ports(cells, PORTS)
     text = network(UNEQUAL, SIZES["device"], SIZES["unit"]["l_um"])
-    swapped = tmp_path / "swapped.spice"
-    swapped.write_text(text.replace(".subckt scamp_rnet INP X", ".subckt scamp_rnet X INP"))
+    cells.write_text(text)
+    rr.check_ports(cells, PORTS)
+    cells.write_text(text + text)
+    with pytest.raises(rr.RnetError, match="2 definitions"):
+        rr.check_ports(cells, PORTS)
+    cells.write_text(text.replace("REF VSS", "VSS REF"))
     with pytest.raises(rr.RnetError, match="ports"):
-        rr.run_bench(swapped, corner("tt"), runs_dir=tmp_path)
+        rr.check_ports(cells, PORTS)
 
 
-@pytest.mark.parametrize("name, section, fets", [("ss", "hh", "ss"), ("ff", "ll", "ff")])
-def test_composed_corner_is_kit_section_with_fets_swapped(name, section, fets):
-    """ss (ff) with res and cap high (low): the kit's hh (ll) files, but the ss (ff) fet files."""
-    c = corner(name)
-    assert (c["res"], c["cap"]) == (("high", "high") if name == "ss" else ("low", "low"))
-    lib = spice.kit_lib(SIZES["kit"])
-    composed = [ln for ln in rr.corner_models(c, SIZES["kit"]).splitlines() if not ln.startswith("*")]
-    kit = [f".include {lib.parent / ln.split()[1]}" if ln.startswith(".include") else ln
-           for ln in rr.kit_section(SIZES["kit"], section)]
-    as_kit = [ln.replace(f"parameters_fet_{fets}", "parameters_fet_tt").replace(f"corners/{fets}", "corners/tt")
-              for ln in composed]
-    assert as_kit == kit
-    assert any(f"parameters_fet_{fets}.spice" in ln for ln in composed)
+# corners and the crossings file
+
+def test_crossings_are_the_configs_and_change_one_thing():
+    """Each crossing differs from its fet corner in the supply, the temperature or the res and cap, not more."""
+    spec = {c["process"]: c for c in rr.corners_of(rr.LIMITS)}
+    crossings = rr.corners_of(rr.CROSSINGS_CONFIG)
+    assert [c["name"] for c in crossings] == ["ss_cold_3v6", "ss_hot_3v0", "ff_hot_3v0", "ss_res_low", "ff_res_high"]
+    for c in crossings:
+        base = spec[c["process"]]
+        moved = [k for k in ("vdd", "temp", "res") if c.get(k) != base.get(k)]
+        assert len(moved) == 1, (c["name"], moved)
+        assert c.get("cap") == c.get("res")
 
 
-def test_corner_without_cap_fails(tmp_path):
+def test_corners_file_faults(tmp_path):
     bad = tmp_path / "limits.toml"
-    bad.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\ntemp = -40\nres = "high"\n')
-    with pytest.raises(rr.RnetError, match="res and cap"):
-        rr.load_corners(bad)
+    bad.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\n')
+    with pytest.raises(rr.RnetError, match="has no temp"):
+        rr.corners_of(bad, root=tmp_path)
+    bad.write_text('kind = "analog"\n')
+    with pytest.raises(rr.RnetError, match="no \\[\\[corner\\]\\]"):
+        rr.corners_of(bad, root=tmp_path)
+    bad.write_text("[[corner]\n")
+    with pytest.raises(rr.RnetError):
+        rr.corners_of(bad, root=tmp_path)
+    with pytest.raises(rr.RnetError):
+        rr.corners_of(tmp_path / "none.toml", root=tmp_path)
+
+
+def crossing_results(corners):
+    return {(c["name"], net): {f: 1.0 + i + k / 10 for k, f in enumerate(rr.FIGURES)}
+            for i, c in enumerate(corners) for net in rr.NETLISTS}
+
+
+def test_crossings_file_round_trip(tmp_path):
+    crossings = rr.corners_of(rr.CROSSINGS_CONFIG)
+    results = crossing_results(crossings)
+    path = tmp_path / "crossings.csv"
+    rr.write_crossings(path, results)
+    assert rr.read_crossings(path, crossings) == results
+
+
+def test_committed_crossings_file_reads():
+    got = rr.read_crossings(rr.CROSSINGS_CSV, rr.corners_of(rr.CROSSINGS_CONFIG))
+    assert all(f["g_main"] == pytest.approx(1.5, rel=1e-3) for f in got.values())
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda t: "", "header missing"),
+    (lambda t: t.replace("r1_ohm,", "r1,"), "header"),
+    (lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("ss_hot_3v0,extracted")), "missing"),
+    (lambda t: t + t.splitlines()[2] + "\n", "stands twice"),
+    (lambda t: t.replace("ss_res_low,schematic,4.0", "ss_res_low,schematic,4.0x"), "not a number"),
+    (lambda t: t.replace("ss_res_low,schematic,4.0,", "ss_res_low,schematic,"), "fields"),
+    (lambda t: t + "tt,schematic" + ",1.0" * len(rr.FIGURES) + "\n", "not crossings"),
+])
+def test_crossings_file_garbled(tmp_path, edit, match):
+    crossings = rr.corners_of(rr.CROSSINGS_CONFIG)
+    path = tmp_path / "crossings.csv"
+    rr.write_crossings(path, crossing_results(crossings))
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(rr.RnetError, match=match):
+        rr.read_crossings(path, crossings)
+
+
+def test_crossings_file_missing(tmp_path):
+    with pytest.raises(rr.RnetError, match="make rnet-crossings"):
+        rr.read_crossings(tmp_path / "none.csv", rr.corners_of(rr.CROSSINGS_CONFIG))
+
+
+# the report's judgements
+
+@pytest.mark.parametrize("g, inside", [
+    ([1.471, 1.529], True),
+    ([1.469, 1.5], False),
+    ([1.5, 1.469], False),
+    ([1.531, 1.5], False),
+    ([1.5, 1.531], False),
+])
+def test_gain_line_against_the_row(g, inside):
+    line = rr._gain_line(g, 1.47, 1.53, "corners")
+    assert ("OUTSIDE" not in line) == inside
+    assert f"{min(g):.5f} to {max(g):.5f}" in line
 
 
 def test_kit_tc_read_from_the_model():
@@ -204,4 +292,5 @@ def test_kit_tc_read_from_the_model():
     tc = rr.kit_tc(SIZES["kit"])
     assert tc["body_tc1"] == pytest.approx(-2.47e-3, rel=1e-6)
     assert (tc["body_tc2"], tc["body_tnom"], tc["head_tc1"], tc["head_tc2"]) == (2.7e-6, 25.0, -4.3e-4, -1.3e-5)
+    # 1 + 2.47e-3 * 65 + 2.7e-6 * 65^2 at -40 C against tnom 25 C
     assert rr.tc_factor(tc["body_tc1"], tc["body_tc2"], 25.0, -40.0) == pytest.approx(1 + 0.16055 + 0.0114075)

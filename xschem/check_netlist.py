@@ -1,9 +1,5 @@
 """Check a netlisted resistor network against its sizes file.
 
-The schematic draws the unit counts (topology); the sizes file holds them as
-numbers. This script fails (exit 1, naming the resistor) when the two differ,
-so a resized network cannot pass with a stale drawing.
-
     python3 xschem/check_netlist.py design/scamp_rnet.sizes.json build/netlist/scamp_rnet.spice
 """
 import json
@@ -89,6 +85,7 @@ def chains(edges, ports):
 
 
 def check(sizes_path, netlist_path):
+    # the drawing holds the unit counts, so a resized network must not pass with a stale drawing
     sizes = json.load(open(sizes_path))
     cell = sizes['cell']
     device = sizes['device']

@@ -1,8 +1,3 @@
-# Sizes for schematic attributes, read from design/CELL.sizes.json (written by
-# lizampsizer), so that no value is typed twice. In an instance attribute:
-#   L=tcleval([sizes_get scamp_rnet unit l_um])
-# xschem evaluates tcleval(...) when it netlists. A missing file or key is a
-# Tcl error, and check_netlist.py then finds the value absent from the netlist.
 package require json
 
 namespace eval ::sizes {
@@ -10,6 +5,9 @@ namespace eval ::sizes {
   variable cache [dict create]
 }
 
+# Value at a key path of design/CELL.sizes.json, for tcleval() in schematic
+# attributes. A missing file or key is a Tcl error, and check_netlist.py then
+# finds the value absent from the netlist.
 proc sizes_get {cell args} {
   set path [file join $::sizes::design_dir $cell.sizes.json]
   if {![dict exists $::sizes::cache $cell]} {

@@ -1,1 +1,1 @@
-"""Sizing of the scamp cells; one module per cell, each writing design/CELL.sizes.json."""
+"""Sizing of the scamp cells, one module a cell."""

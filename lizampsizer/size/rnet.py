@@ -1,10 +1,4 @@
-"""scamp_rnet: R1, R2, R3 and R4 built from one unit res_xhigh_po resistor.
-
-`lizampsizer size rnet` fits the kit model's resistance against length with one
-ngspice op, picks the unit length on a 10 nm grid, counts units per resistor,
-interdigitates R1 with R2 and R3 with R4 in two rows with dummies, and writes
-design/scamp_rnet.sizes.json, which the schematic and the layout both read.
-"""
+"""scamp_rnet: R1, R2, R3 and R4 built from one unit res_xhigh_po resistor."""
 
 from __future__ import annotations
 
@@ -21,7 +15,7 @@ from typing import NamedTuple
 from .. import spice
 
 CELL = "scamp_rnet"
-# The kit's fixed-width res_xhigh_po devices and their drawn widths.
+# fixed-width res_xhigh_po devices and drawn widths
 DEVICE_WIDTHS_UM = {
     "sky130_fd_pr__res_xhigh_po_0p35": 0.35,
     "sky130_fd_pr__res_xhigh_po_0p69": 0.69,
@@ -57,9 +51,7 @@ class Row(NamedTuple):
     centroid_diff: float  # centroid of a minus centroid of b, in unit pitches
 
 
-# --- interdigitation -------------------------------------------------------
-
-
+# interdigitation
 def _spread(n_major: int, n_minor: int) -> list[bool]:
     """Slots of n_major + n_minor units, True where a minor unit goes.
 
@@ -81,15 +73,11 @@ def centroid(order: list[str], name: str) -> float:
 def interdigitate(n_a: int, n_b: int, a: str = "a", b: str = "b") -> Row:
     """Left-to-right order of n_a units of a and n_b units of b in one row.
 
-    Where a palindrome exists (at most one count odd) the order is one, so both
-    centroids sit at the row's centre: the left half spreads half the units of
-    each evenly, the odd resistor's extra unit takes the middle, and the right
-    half mirrors the left. Where both counts are odd no palindrome exists; the
-    middle then holds one unit of each, which puts the sum of a's positions half
-    a pitch off the centre's, the least a whole arrangement can do:
-    |centroid difference| = (1/n_a + 1/n_b) / 2 pitches.
-    The more numerous resistor is the row's major one (a when the counts tie),
-    so swapping the counts swaps the roles.
+    With at most one count odd the order is a palindrome, both centroids at the
+    row's centre. With both counts odd the middle holds one unit of each, and
+    |centroid difference| = (1/n_a + 1/n_b) / 2 pitches, the least any order
+    reaches. The resistor with more units (a on a tie) is the major one, so
+    swapping the counts swaps the roles.
     """
     for label, n in ((a, n_a), (b, n_b)):
         if isinstance(n, bool) or not isinstance(n, int) or n < 1:
@@ -111,9 +99,7 @@ def interdigitate(n_a: int, n_b: int, a: str = "a", b: str = "b") -> Row:
     return Row(order, centroid(order, a) - centroid(order, b))
 
 
-# --- unit resistor ---------------------------------------------------------
-
-
+# unit resistor
 def fit_unit(device: str, kit: str, corner: str) -> dict:
     """R(l) = rs_ohm_per_um * l + r_ends_ohm from a kit-model op at two lengths."""
     lines = [f".temp {FIT_TEMP_C:g}"]
@@ -184,9 +170,7 @@ def gcd_ohm(targets: dict[str, float]) -> float:
     return float(math.gcd(*(round(r) for r in targets.values())))
 
 
-# --- command ---------------------------------------------------------------
-
-
+# command line
 def _ohm(text: str) -> float:
     try:
         v = float(text)

@@ -1,0 +1,219 @@
+Review table
+============
+
+Each case of every review of the plan stands below as one row, with its severity (high when a binding row or the
+sign-off fails, medium when a margin or a later release is lost), its fix and the test or run that covers it. A case
+moves to shown only with a named test or run, and until then its row reads not built yet with the step of the order
+of work ("lizampsizer: architecture", section 9) that will build it.
+
+First review
+------------
+
+The cases of "Design review of the plan", its first table. Sections in the fix column are those of
+"lizampsizer: architecture".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 31 31
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - MainAmp gain budget reached 87.5 dB, not 90
+     - high
+     - Summing node at 90 dB at tt and 88 dB or more at every corner (section 2). R1 and R2 revise the output
+       stage's part.
+     - Not built yet. Step 5 sizes and benches scamp_main (row scamp:spec:main_gain).
+   * - O2
+     - pred_poles compared with poles that .pz never prints
+     - high
+     - Closed-loop roots of 1 + F A_M(s) = 0 against .pz of the closed MainAmp, pM2 against open-loop .pz under a
+       DC servo, pM1 against F times the unity-gain frequency (section 3).
+     - Not built yet. Step 5 (row scamp:spec:pred_poles).
+   * - O3
+     - Rs sweep read a margin from a loop with a right-half-plane pole
+     - high
+     - For each Rs, the right-half-plane pole count of T from .pz, the closed-loop poles and the recovery from a
+       clipping burst. A Tian margin is read only where T has no such pole (sections 1 and 5).
+     - Not built yet. Step 2 derives the Rs threshold, step 5 runs .pz on both sides of it and step 7 is the
+       Rs-sweep study (brief:bench-rs-sweep).
+   * - O4
+     - Swing search could not bisect with a post script
+     - high
+     - Fixed list of 2.4, 2.6, 2.7, 2.8 and 2.9 Vpp, one record each, interpolated in dB by the post script
+       (section 5, benches/README.md).
+     - Not built yet. Step 6 (row scamp:spec:swing).
+   * - O5
+     - Preamp trnoise sized from a .noise that reads low
+     - medium
+     - trnoise from .noise of the core without the switches, plus 4kT R_on of each switch by hand (section 9).
+     - Not built yet. Step 10 (brief:preamp-trnoise).
+   * - L1
+     - pred_zero failed on a correct AddAmp, and the Fig. 1 deck railed
+     - high
+     - Two-pole model of A_A in the tool with eq. 9 printed beside it, a DC servo in the Fig. 1 deck, and the
+       unequal ratios kept to catch the R1/R2 swap (section 3).
+     - Not built yet. Step 2 tests the two-pole zeros and the R1/R2-swap fault at R2 != R1, and step 4 builds the
+       predict bench with its DC servo (row scamp:spec:pred_zero).
+   * - L2
+     - Bias start-up never exercised, so a dead bias passed iq
+     - high
+     - thd and swing power up from 0 V with uic, and the supply bench ramps in 10 us and 1 ms (section 5).
+     - Not built yet. Steps 4 and 6, with the supply bench rule of the second review's case 1 (row
+       scamp:spec:iq).
+   * - L3
+     - A wide pending row hid a met row that regressed
+     - high
+     - signoff/pending lists only narrow rows for what still fails. The locked list bounds it and narrows at each
+       review (section 8).
+     - Shown. signoff/pending holds only narrow rows (scamp:spec:ROW, preamp:spec:ROW and brief: rows), and
+       ``signoff run signoff/scamp.toml`` in .ci/run passes drc, lvs and pex of scamp_rnet with no pending row
+       over them, so a regression there fails CI.
+   * - L4
+     - Two planted faults could pass (wrapped phase, schematic-only patch)
+     - high
+     - Unwrapped phase at the last 0 dB crossing, negative when unstable, tested on a hand-built three-pole loop.
+       Device faults patch the sizes file and rebuild both views (sections 5 and 6).
+     - Part shown. The schematic of scamp_rnet takes its unit length from design/scamp_rnet.sizes.json and the
+       netlist check holds its counts to that file
+       (``tests/test_netlist_check.py::test_real_netlist_passes``,
+       ``tests/test_netlist_check.py::test_sizes_fault_fails``). The layout places and wires what the file lists
+       (``tests/test_layout_views.py::test_layout_follows_the_orders``). A fault patched into the sizes file
+       therefore reaches both views or fails the netlist check. The rest is not built yet. Step 8 builds the
+       unwrapped-phase loop bench and the faults (brief:fault-* rows).
+   * - L5
+     - Rs threshold could not come from a Tian margin
+     - high
+     - As O3.
+     - As O3.
+   * - B1
+     - Quiescent current over 400 uA at ff
+     - high
+     - tt budget 240 uA and worst corner 360 uA, with iq printed at every corner by the tool (section 2). The
+       Revision chose a VGS/R reference for scamp_bias.
+     - The temperature table of "scamp_rnet over corners: schematic and extracted" (doc/scamp_rnet.md, section
+       "Temperature", tests/test_rnet_report.py) shows that ngspice 45 applies no tc1 to the res_xhigh_po body,
+       so the scamp_bias sizing must budget the coefficient by hand. The iq row itself is not built yet (step 4,
+       row scamp:spec:iq).
+   * - B2
+     - Outer-loop margin spent before the AddAmp's second pole
+     - medium
+     - GBW_A 250 kHz, the second pole at 8 GBW_A or more, the X pole at 10 times the crossover or more, and a
+       60 deg target (section 2).
+     - Not built yet. Steps 4 to 6 (row scamp:spec:phase_margin).
+   * - B3
+     - Swing margin assumed a gate drive the class-AB stage cannot give
+     - medium
+     - Output devices sized with the gate 2 Vdsat + 0.1 V from the rail and the extracted wiring, keeping the
+       30 % margin (section 2). R1 moves the sizing point to ss, 85 C, 3.0 V.
+     - Not built yet. Step 5 (row scamp:spec:swing).
+   * - B4
+     - THD budget left out the AddAmp's n/p handover
+     - medium
+     - Handover step budgeted at 3 sigma, thd on the 40 offset seeds as an own report, and a miss listed if area
+       cannot reach it (section 2). R5 revises the budget.
+     - Not built yet. Step 3 gives the Pelgrom coefficients of both devices, and step 6 runs thd on the 40
+       offset seeds at tt.
+   * - B5
+     - CI time undercounted
+     - medium
+     - 100 CPU-minutes for the whole of .ci/run with a share for each bench, the swing short form in one
+       process, and the CPU time of each step printed by ``make`` (section 8).
+     - The CPU-time table of README.md, section "CI time" (each part of .ci/run with its budget in CPU-minutes
+       and its CPU time measured in the last clean-clone run), and the cpu-time line that ``make`` prints for
+       each step.
+
+Second review
+-------------
+
+Cases filed against the plan and the specification, found by reading without simulation. Each is carried as a rule
+in the description of the part it concerns and as the reason on its row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 31 31
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A start-up that stays dead on the 1 ms ramp passes iq, whose only bound is a maximum
+     - high
+     - The supply bench prints no iq_ua unless, after each ramp, the current is at least half its sized value and
+       OUT follows INP (benches/README.md).
+     - Not built yet. Step 6 builds the supply bench (row scamp:spec:iq).
+   * - 2
+     - The over-current shutdown has no access to the output gates, which scamp_main buries
+     - medium
+     - scamp_main and scamp get output-gate sense pins and a shutdown input with gate turn-off devices before
+       scamp_main is drawn. They are tied inactive in the present benches with the sense load in place.
+     - Not built yet. Step 5 (brief:ocp).
+   * - 3
+     - Preamp output resistance neither budgeted nor measured (1 kOhm against a 60 Ohm threshold)
+     - medium
+     - The preamp's output resistance is held below (R1+R2)/(A_A0 - 1) at the highest AddAmp gain over corners,
+       measured in an own bench, and preamp plus scamp run through a clipping burst (benches/README.md).
+     - Not built yet. Step 7 carries the threshold (brief:bench-rs-sweep) and step 10 the preamp's bench (rows
+       preamp:spec:gain and preamp:spec:residual_offset).
+   * - 4
+     - Benches on scamp_main alone hide the 1.5 times bias rise at ff, 85 C (about 1.7 dB of gain)
+     - high
+     - The mainamp, loop and predict benches feed scamp_main from the scamp_bias netlist at the same corner,
+       supply and temperature (benches/README.md).
+     - Not built yet. Step 5 (rows scamp:spec:main_gain, scamp:spec:phase_margin and scamp:spec:pred_poles).
+
+Revision
+--------
+
+The cases of "Design review of the plan", its "Revision". Sections in the fix column are those of
+"lizampsizer: architecture".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 31 31
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Output devices sized at the wrong temperature (about 2.35 Vpp at ss, 85 C, 3.0 V)
+     - high
+     - Output devices sized at ss, 85 C, 3.0 V with the gate limit taken there, and that point added to the
+       crossings (sections 2 and 5).
+     - Not built yet. Step 5, the scamp_main issue's sizing of the output devices at ss, 85 C, 3.0 V. The
+       crossing already stands as a corner of signoff/scamp_crossings.toml, which ``signoff sim`` runs.
+   * - R2
+     - MainAmp gain budget credited 3 dB to the output stage, which gives 0.5 to 1.8 dB
+     - high
+     - The tool computes the output stage's gain per corner from the lookups, and the summing node makes up the
+       rest with 0.5 dB to spare (section 2).
+     - Not built yet. Step 5, the scamp_main issue's output-stage gain per corner (row scamp:spec:main_gain).
+   * - R3
+     - Replica sense devices read gate drive, not current
+     - medium
+     - ISP and ISN return to OUT through the sense resistors of the ocp, so each replica's drain follows OUT. The
+       benches do the same (section 1).
+     - Not built yet. Step 5, the scamp_main issue's return of ISP and ISN to OUT (brief:ocp).
+   * - R4
+     - CI budget left out benches and builds (120 to 125 CPU-minutes)
+     - medium
+     - Every part budgeted within 100 CPU-minutes, both ramps in one process a corner, lookups only as fine as
+       needed, and the two sign-offs side by side (section 8).
+     - The CPU-time table of README.md, section "CI time" (each part of .ci/run with its budget in CPU-minutes
+       and its CPU time measured in the last clean-clone run), and the cpu-time line that ``make`` prints for
+       each step.
+   * - R5
+     - Handover THD budget 2 to 3 dB optimistic
+     - medium
+     - Current switch referenced to REF so the handover sits at mid-rail. The AddAmp is sized within a quarter of
+       the area stretch (about 0.75 mV at 3 sigma, -75 dB), the miss is listed, and a handover-free input is the
+       study that follows (section 2).
+     - Not built yet. Step 4, the scamp_add issue's common-mode sweep that puts the handover within 0.1 V of REF
+       at the five corners and the crossings (brief:handover).

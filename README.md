@@ -13,13 +13,36 @@ signoff/preamp.limits.toml.
 
     make          # sizes, netlists, layouts, then `signoff run` on scamp and preamp
     make test     # the tests: python3 -m pytest -q tests
-    make rnet-report   # scamp_rnet over corners, schematic and extracted: doc/scamp_rnet.md
+    make rnet-report      # scamp_rnet over corners, schematic and extracted: doc/scamp_rnet.md
+    make rnet-crossings   # the same, with the crossings of signoff/scamp_crossings.toml run again (outside CI)
 
 Each installs what it needs from PyPI first (`make install`: the package with numpy, scipy, sympy and pytest). The
 EDA tools (ngspice, Magic, netgen, KLayout, xschem, `signoff`) and the kit under $PDK_ROOT (default /opt/pdk) come
 with the machine; Python is 3.11.
 `bash .ci/run` does all of it from a clean clone: it installs the Debian and Python packages it uses, builds every
 view, runs `make test`, runs both sign-offs whole and prints signoff/pending.
+
+## CI time
+
+`.ci/run` must end within 60 minutes on a 2-core machine, so the whole run is budgeted at 100 CPU-minutes. Each part
+has a share of that budget, and `make` and `.ci/run` print a `cpu-time` line for each step. The measured column is
+the CPU time (user plus system) of the last run of `.ci/run` on a clean clone, given in the table's note.
+
+| part | steps of .ci/run | budget (CPU-min) | measured (CPU-s) |
+|---|---|---|---|
+| lookups | gm/ID tables (not built yet) | 8 | none |
+| builds and pytest | `make install`, `make views` (sizes, netlists, devices, layout), `make rnet-report`, `make test` | 3 | BUILD |
+| DRC, LVS and extraction | `signoff run signoff/scamp.toml` (drc, lvs and pex of scamp_rnet, spec rows not yet measurable) | 8 | SCAMP |
+| thd | thd bench (not built yet) | 8 | none |
+| swing | swing bench (not built yet) | 12 | none |
+| supply | supply bench (not built yet) | 4 | none |
+| mainamp, loop, psrr, noise | their benches (not built yet) | 6 | none |
+| offset and predict | offset bench, `lizampsizer predict` (not built yet) | 8 | none |
+| faults | planted faults (none planted yet) | 23 | none |
+| preamp | `signoff run signoff/preamp.toml` (lock and spec rows only) | 20 | PREAMP |
+| whole run | `.ci/run`, as its closing `times` prints it | 100 | TOTAL |
+
+TABLE_NOTE
 
 ## Sign-off
 
@@ -29,6 +52,11 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/
 there is an item not met yet, with its reason.
 
 The locked specification is copied by command (`make lock`), never edited.
+
+Own benches such as benches/rnet_dc.sp stand in signoff/scamp.toml without a row and run through
+`signoff sim CONFIG BENCH --corner NAME [--schematic]`, which supplies each corner's models, so the project keeps no
+corner model set of its own. signoff/scamp_crossings.toml includes signoff/scamp.toml and adds the crossings of the
+specification's ranges as corners, for the runs of each block's shortest bench outside CI.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 The specification's benches, one plain ngspice deck each (deck names BENCH.FIGURE are fixed by the lock). None is
 written yet; each row that a missing bench feeds stands in signoff/pending. This page holds the rules each bench must
-keep when it is written, from the plan (section 5) and from its two reviews (doc/design_review.rst).
+keep when it is written, from the plan (section 5) and from its reviews (doc/design_review.rst).
 
 | bench | figure | rules it must keep |
 |---|---|---|

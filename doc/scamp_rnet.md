@@ -1,11 +1,13 @@
 # scamp_rnet over corners: schematic and extracted
 
 Written by `make rnet-report` (lizampsizer/rnet_report.py, bench benches/rnet_dc.sp); do not edit, run it again.
-Every number below comes from that command: one ngspice 45 run per corner and netlist, one thread, each in
-build/runs/rnet_dc-*, and one run build/runs/rnet_tc-* for the temperature table.
+The corner figures come from that command: `signoff sim signoff/scamp.toml rnet_dc --corner NAME` once per corner, with
+`--schematic` and without, one ngspice 45 run each on one core, in build/rnet_report/scamp/. The crossings' figures come
+from `make rnet-crossings` (below) and the temperature table from one run of a unit, build/runs/rnet_tc-*.
 
-Netlists: schematic build/netlist/scamp_rnet.spice (xschem); extracted build/extracted/scamp_rnet.spice
-(`signoff extract signoff/scamp.toml scamp_rnet`, flat, wiring capacitances only, so DC sees the devices' l).
+Netlists: the schematic build/netlist/scamp_rnet.spice (xschem), and the layout as `signoff sim` extracts it
+(Magic, flat, wiring capacitances only, so DC sees the devices' l). Each run's netlist is
+spec/rnet_dc/CORNER/cells.spice in its folder, and its .subckt ports are checked against the bench's order.
 Sizes: sky130_fd_pr__res_xhigh_po_1p41, unit l = 33.82 um, 50004.2 ohm (tt, 27 C, 0.1 V across, r1 end and body
 at 0 V); units R1 6, R2 6, R3 2, R4 1.
 
@@ -18,47 +20,40 @@ its voltage term is under 1e-6 at 17 mV a unit.
 
 ## Corners
 
-| corner | temp (C) | models |
-|---|---|---|
-| tt | 27 | fets tt, res and cap nominal: kit section tt |
-| ss | -40 | fets ss, res high, cap high: kit section ss with the res_high and cap_high files |
-| ff | 85 | fets ff, res low, cap low: kit section ff with the res_low and cap_low files |
-| sf | 27 | fets sf, res and cap nominal: kit section sf |
-| fs | 27 | fets fs, res and cap nominal: kit section fs |
+| corner | fets | res, cap | temp (C) | supply (V) |
+|---|---|---|---|---|
+| tt | tt | nominal | 27 | 3.3 |
+| ss | ss | high, high | -40 | 3 |
+| ff | ff | low, low | 85 | 3.6 |
+| sf | sf | nominal | 27 | 3.3 |
+| fs | fs | nominal | 27 | 3.3 |
 
-The corners' supplies play no part: the bench has no supply, only the bias above.
-
-The specification wants ss with res and cap high and ff with res and cap low. The kit's combined library has
-no such section: its ss and ff carry nominal res and cap, and hh and ll carry high or low res and cap with tt
-fets. Each kit section is the same list of files: fet parameters, res and cap parameters, the models, the fet
-corner's legacy files, the rescap files. The report takes the kit's own ss (ff) section and swaps
-parameters_res_nom, parameters_cap_nom and rescap/res_typical__cap_typical(__lin) for the high (low) files,
-each swap hitting exactly one line (else it fails). Loading hh after ss instead would define every model and
-parameter twice, and ss or hh alone is the wrong corner for a bench with fets. For these resistors only the
-res files count (sw_polycd of the fet file moves weff by 1e-8 um): ss with res high gives the hh section's
-R1..R4 to the ohm (`python3 -m lizampsizer.rnet_report --compare-kit-sections`), ff with res low the ll
-section's, and the fets stay the ss (ff) section's own lines.
+The models are those that `signoff sim` supplies for each corner: the fet corner's files of the kit's combined
+library with the res and cap parameter and rescap files of the corner's res and cap (nominal where the
+corner names none). Each run's deck, spec/rnet_dc/CORNER/run.sp, lists them. The supply plays no part,
+because the bench has no supply, only the bias above, so each corner runs in its own `signoff sim`.
 
 ## Figures
 
-All from `make rnet-report`. R in ohm; G = 1 + R4/R3; X/INP with V0 as its 0.
+All from `make rnet-report`, read from each run's log at ten digits and checked against the five that
+`signoff sim` prints. R in ohm; G = 1 + R4/R3; X/INP with V0 as its 0.
 
 | corner, netlist | R1 | R2 | R3 | R4 | R2/R1 | G | X/INP |
 |---|---|---|---|---|---|---|---|
 | hand, sizes file (tt, 27 C) | 300025 | 300025 | 100008 | 50004 | 1.000000 | 1.50000 | 0.500000 |
-| tt, schematic | 299765 | 299762 | 99920 | 49962 | 0.999991 | 1.50002 | 0.500007 |
+| tt, schematic | 299765 | 299763 | 99920 | 49962 | 0.999991 | 1.50002 | 0.500007 |
 | tt, extracted | 299764 | 299764 | 99921 | 49959 | 1.000000 | 1.49999 | 0.500007 |
 | ss, schematic | 344686 | 344683 | 114893 | 57449 | 0.999991 | 1.50002 | 0.500007 |
 | ss, extracted | 344684 | 344684 | 114895 | 57446 | 1.000000 | 1.49999 | 0.500007 |
 | ff, schematic | 254770 | 254767 | 84922 | 42462 | 0.999991 | 1.50002 | 0.500007 |
 | ff, extracted | 254768 | 254768 | 84923 | 42460 | 1.000000 | 1.49999 | 0.500007 |
-| sf, schematic | 299765 | 299762 | 99920 | 49962 | 0.999991 | 1.50002 | 0.500007 |
+| sf, schematic | 299765 | 299763 | 99920 | 49962 | 0.999991 | 1.50002 | 0.500007 |
 | sf, extracted | 299764 | 299764 | 99921 | 49959 | 1.000000 | 1.49999 | 0.500007 |
-| fs, schematic | 299765 | 299762 | 99920 | 49962 | 0.999991 | 1.50002 | 0.500007 |
+| fs, schematic | 299765 | 299763 | 99920 | 49962 | 0.999991 | 1.50002 | 0.500007 |
 | fs, extracted | 299764 | 299764 | 99921 | 49959 | 1.000000 | 1.49999 | 0.500007 |
 
 - Extracted against schematic, largest relative difference over corners: R 5.3e-05, R2/R1 8.9e-06,
-  G 2.3e-05, X/INP 0.0e+00. The extracted netlist names some units' terminals the other way round
+  G 2.2e-05, X/INP 6.0e-10. The extracted netlist names some units' terminals the other way round
   (r1 on the higher end), which moves the substrate term by that much; the wiring adds no DC resistance.
 - tt schematic against the hand value: R1 -0.087%, R3 -0.088%, R4 -0.085% (the substrate term).
 - R1 over corners and netlists: 254768 to 344686 ohm (-15.1% to +14.9%);
@@ -72,10 +67,45 @@ All from `make rnet-report`. R in ohm; G = 1 + R4/R3; X/INP with V0 as its 0.
 | R2/R1 | pred_zero (the zero of H at -w0 R1/R2) |
 | R1 + R2 | none: the source-resistance threshold (R1 + R2)/(A_A0 - 1) of the Rs-sweep report |
 
+## Crossings
+
+The crossings of the specification's ranges are corners of signoff/scamp_crossings.toml, which includes signoff/scamp.toml.
+Each changes one thing against a corner of the specification: the supply, the temperature, or the res
+and cap corner against the fets.
+
+| crossing | fets | res, cap | temp (C) | supply (V) |
+|---|---|---|---|---|
+| ss_cold_3v6 | ss | high, high | -40 | 3.6 |
+| ss_hot_3v0 | ss | high, high | 85 | 3 |
+| ff_hot_3v0 | ff | low, low | 85 | 3 |
+| ss_res_low | ss | low, low | -40 | 3 |
+| ff_res_high | ff | high, high | 85 | 3.6 |
+
+Figures from `make rnet-crossings`, which runs `signoff sim signoff/scamp_crossings.toml rnet_dc --corner NAME`
+with `--schematic` and without and keeps the figures in doc/scamp_rnet.crossings.csv. It is run outside CI;
+`make rnet-report` renders the table from that file.
+
+| crossing, netlist | R1 | R2 | R3 | R4 | R2/R1 | G | X/INP |
+|---|---|---|---|---|---|---|---|
+| ss_cold_3v6, schematic | 344686 | 344683 | 114893 | 57449 | 0.999991 | 1.50002 | 0.500007 |
+| ss_cold_3v6, extracted | 344684 | 344684 | 114895 | 57446 | 1.000000 | 1.49999 | 0.500007 |
+| ss_hot_3v0, schematic | 344644 | 344641 | 114879 | 57442 | 0.999991 | 1.50002 | 0.500007 |
+| ss_hot_3v0, extracted | 344642 | 344642 | 114881 | 57439 | 1.000000 | 1.49999 | 0.500007 |
+| ff_hot_3v0, schematic | 254770 | 254767 | 84922 | 42462 | 0.999991 | 1.50002 | 0.500007 |
+| ff_hot_3v0, extracted | 254768 | 254768 | 84923 | 42460 | 1.000000 | 1.49999 | 0.500007 |
+| ss_res_low, schematic | 254802 | 254800 | 84933 | 42468 | 0.999991 | 1.50002 | 0.500007 |
+| ss_res_low, extracted | 254801 | 254801 | 84934 | 42466 | 1.000000 | 1.49999 | 0.500007 |
+| ff_res_high, schematic | 344644 | 344641 | 114879 | 57442 | 0.999991 | 1.50002 | 0.500007 |
+| ff_res_high, extracted | 344642 | 344642 | 114881 | 57439 | 1.000000 | 1.49999 | 0.500007 |
+
+- R1 over crossings and netlists: 254768 to 344686 ohm. Only the res corner moves it, as at the corners.
+- G over crossings and netlists: 1.49999 to 1.50002, inside main_cl_gain (1.47 to 1.53 V/V) with 0.030 V/V to spare.
+
 ## Temperature
 
 One run at tt (`make rnet-report`, build/runs/rnet_tc-*): one unit, l = 33.82 um, ends at 1.70 and 1.60 V,
-body at 0 V, at -40, 27 and 85 C. The kit gives the unit's body (models_resistors.spice, `.model resbody`)
+body at 0 V, at -40, 27 and 85 C, on the kit's own tt section. It is no bench of `signoff sim`, which runs
+only benches that hold a cell. The kit gives the unit's body (models_resistors.spice, `.model resbody`)
 tc1 = -1.47e-3 - 5e-7 rs = -2.470e-03/K at rs = 2000 ohm/sq, tc2 = 2.7e-06/K^2, tnom = 25 C,
 and its two heads tc1 = -0.00043/K, tc2 = -1.3e-05/K^2. Hand value: body and heads at tnom, each times its
 1 + tc1 dT + tc2 dT^2. Beside the unit, in the same run, two resistors of the sizes' unit value
@@ -103,11 +133,11 @@ node voltage, r = {R (1 + 0 v(q))}.
 
 ## Checks
 
-tests/test_rnet_report.py (`python3 -m pytest -q tests/test_rnet_report.py`): the schematic at tt against
-units times the unit's r_ohm (1 %) and G against 1.5 (0.5 %), which a swap of R3 and R4 fails (G = 3);
-a network of unequal counts (R1 4, R2 8, R3 3, R4 1 units) through the same bench, each resistor against its
-own count, which a swapped R1/R2 or R3/R4 sense in the bench or its ports fails; the extracted netlist
-after its own `signoff extract`, against the same hand values and against the schematic; the file lists of
-the composed ss and ff corners against the kit's hh and ll sections; the parser failing on a missing figure,
-a garbled value, an error line and a wrong temperature; a missing netlist and a netlist of another port order
-failing.
+tests/test_rnet_report.py (`python3 -m pytest -q tests/test_rnet_report.py`), each at tt through `signoff sim`:
+the schematic against units times the unit's r_ohm (1 %) and G against 1.5 (0.5 %), which a swap of R3 and R4
+fails (G = 3); a network of unequal counts (R1 4, R2 8, R3 3, R4 1 units) in a configuration of its own,
+each resistor against its own count, which a swapped R1/R2 or R3/R4 sense in the bench or its ports fails;
+the extracted netlist against the same hand values and against the schematic. The reading of `signoff sim`
+fails on a missing or garbled printed figure, a printed figure that disagrees with the log, a log cut short,
+garbled or at another temperature, a failed run, and a netlist of another port order. The crossings file
+fails when missing, garbled, short of a crossing or holding one twice.
