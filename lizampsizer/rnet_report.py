@@ -6,7 +6,6 @@ import argparse
 import csv
 import io
 import json
-import math
 import re
 import subprocess
 import sys
@@ -82,18 +81,7 @@ def printed_figures(stdout: str, corner: str, figures, where: str) -> dict[str, 
         if not eq:
             raise RnetError(f"{where}: no figure in {item!r}")
         found[name.strip()] = value.strip()
-    result = {}
-    for fig in figures:
-        if fig not in found:
-            raise RnetError(f"{where}: printed figure {fig} missing")
-        try:
-            value = float(found[fig])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise RnetError(f"{where}: printed figure {fig} = {found[fig]} is not a number")
-        result[fig] = value
-    return result
+    return spice.numbers_of(found, figures, f"{where}, as printed")
 
 
 def parse_log(log: str, figures, temps_c, where: str) -> dict[str, float]:
@@ -143,8 +131,8 @@ def run_sim(config: Path, corner: dict, netlist: str, out: Path, ports: list[str
     except subprocess.TimeoutExpired as exc:
         raise RnetError(f"{where} still running after the {SAFETY_TIMEOUT_S} s safety net") from exc
     if proc.returncode != 0:
-        said = (proc.stdout + proc.stderr).strip().splitlines()
-        raise RnetError(f"{where}: exit code {proc.returncode}: {said[-1] if said else 'nothing printed'}")
+        said = " / ".join(ln.strip() for ln in (proc.stdout + proc.stderr).splitlines() if ln.strip())
+        raise RnetError(f"{where}: exit code {proc.returncode}: {said or 'nothing printed'}")
     printed = printed_figures(proc.stdout, corner["name"], FIGURES, where)
     run_dir = root / out / "spec" / BENCH / corner["name"]
     check_ports(run_dir / "cells.spice", ports)
@@ -193,16 +181,7 @@ def read_crossings(path: Path, corners: list[dict]) -> dict[tuple[str, str], dic
         key = (row[0], row[1])
         if key in results:
             raise RnetError(f"{path}: {row[0]}, {row[1]} stands twice")
-        figs = {}
-        for fig, text in zip(FIGURES, row[2:]):
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise RnetError(f"{path}: {row[0]}, {row[1]}: {fig} = {text} is not a number")
-            figs[fig] = value
-        results[key] = figs
+        results[key] = spice.numbers_of(dict(zip(FIGURES, row[2:])), FIGURES, f"{path}: {row[0]}, {row[1]}")
     want = {(c["name"], net) for c in corners for net in NETLISTS}
     if set(results) != want:
         missing = sorted(want - set(results))
@@ -349,9 +328,20 @@ def _row(label: str, f: dict) -> str:
             f" {f['r2_over_r1']:.6f} | {f['g_main']:.5f} | {f['x_over_inp']:.6f} |")
 
 
-def _corner_row(c: dict) -> str:
-    rescap = f"{c['res']}, {c['cap']}" if "res" in c else "nominal"
-    return f"| {c['name']} | {c['process']} | {rescap} | {float(c['temp']):g} | {float(c['vdd']):g} |"
+def _corner_table(label: str, corners: list[dict]) -> list[str]:
+    lines = [f"| {label} | fets | res, cap | temp (C) | supply (V) |", "|---|---|---|---|---|"]
+    for c in corners:
+        rescap = f"{c['res']}, {c['cap']}" if "res" in c else "nominal"
+        lines.append(f"| {c['name']} | {c['process']} | {rescap} | {float(c['temp']):g} | {float(c['vdd']):g} |")
+    return lines
+
+
+def _figure_table(label: str, corners: list[dict], results: dict, hand: dict | None = None) -> list[str]:
+    lines = [f"| {label}, netlist | R1 | R2 | R3 | R4 | R2/R1 | G | X/INP |", "|---|---|---|---|---|---|---|---|"]
+    if hand is not None:
+        lines.append(_row("hand, sizes file (tt, 27 C)", hand))
+    lines += [_row(f"{c['name']}, {net}", results[(c["name"], net)]) for c in corners for net in NETLISTS]
+    return lines
 
 
 def _gain_line(g: list[float], gmin: float, gmax: float, where: str) -> str:
@@ -406,29 +396,23 @@ def render(sizes: dict, corners: list[dict], results: dict, crossings: list[dict
         "",
         "## Corners",
         "",
-        "| corner | fets | res, cap | temp (C) | supply (V) |",
-        "|---|---|---|---|---|",
     ]
-    L += [_corner_row(c) for c in corners]
+    L += _corner_table("corner", corners)
     L += [
         "",
         "The models are those that `signoff sim` supplies for each corner: the fet corner's files of the kit's combined",
         "library with the res and cap parameter and rescap files of the corner's res and cap (nominal where the",
         "corner names none). Each run's deck, spec/rnet_dc/CORNER/run.sp, lists them. The supply plays no part,",
-        "because the bench has no supply, only the bias above, so each corner runs in its own `signoff sim`.",
+        "because the bench has no supply, only the bias above. `signoff sim` refuses such a bench over corners of",
+        "different supplies in one call, so each corner runs in a call of its own.",
         "",
         "## Figures",
         "",
         f"All from `{COMMAND}`, read from each run's log at ten digits and checked against the five that",
         "`signoff sim` prints. R in ohm; G = 1 + R4/R3; X/INP with V0 as its 0.",
         "",
-        "| corner, netlist | R1 | R2 | R3 | R4 | R2/R1 | G | X/INP |",
-        "|---|---|---|---|---|---|---|---|",
-        _row("hand, sizes file (tt, 27 C)", hand),
     ]
-    for c in corners:
-        for net in NETLISTS:
-            L.append(_row(f"{c['name']}, {net}", results[(c["name"], net)]))
+    L += _figure_table("corner", corners, results, hand)
     allf = list(results.values())
     g = [f["g_main"] for f in allf]
     rel = {fig: max(abs(results[(c["name"], "extracted")][fig] / results[(c["name"], "schematic")][fig] - 1)
@@ -462,22 +446,16 @@ def render(sizes: dict, corners: list[dict], results: dict, crossings: list[dict
         "Each changes one thing against a corner of the specification: the supply, the temperature, or the res",
         "and cap corner against the fets.",
         "",
-        "| crossing | fets | res, cap | temp (C) | supply (V) |",
-        "|---|---|---|---|---|",
     ]
-    L += [_corner_row(c) for c in crossings]
+    L += _corner_table("crossing", crossings)
     L += [
         "",
         f"Figures from `{CROSSINGS_COMMAND}`, which runs `signoff sim {CROSSINGS_CONFIG} {BENCH} --corner NAME`",
         f"with `--schematic` and without and keeps the figures in {CROSSINGS_CSV.relative_to(REPO)}. It is run outside CI;",
         f"`{COMMAND}` renders the table from that file.",
         "",
-        "| crossing, netlist | R1 | R2 | R3 | R4 | R2/R1 | G | X/INP |",
-        "|---|---|---|---|---|---|---|---|",
     ]
-    for c in crossings:
-        for net in NETLISTS:
-            L.append(_row(f"{c['name']}, {net}", crossing_results[(c["name"], net)]))
+    L += _figure_table("crossing", crossings, crossing_results)
     cross = list(crossing_results.values())
     L += [
         "",
@@ -550,9 +528,9 @@ def render(sizes: dict, corners: list[dict], results: dict, crossings: list[dict
         "fails (G = 3); a network of unequal counts (R1 4, R2 8, R3 3, R4 1 units) in a configuration of its own,",
         "each resistor against its own count, which a swapped R1/R2 or R3/R4 sense in the bench or its ports fails;",
         "the extracted netlist against the same hand values and against the schematic. The reading of `signoff sim`",
-        "fails on a missing or garbled printed figure, a printed figure that disagrees with the log, a log cut short,",
-        "garbled or at another temperature, a failed run, and a netlist of another port order. The crossings file",
-        "fails when missing, garbled, short of a crossing or holding one twice.",
+        "fails on a missing or garbled printed figure, a printed figure that disagrees with the log, a missing log, a",
+        "log cut short, garbled or at another temperature, a failed run, and a netlist of another port order. The",
+        "crossings file fails when missing, garbled, short of a crossing or holding one twice.",
         "",
     ]
     return "\n".join(L)

@@ -87,12 +87,8 @@ def error_line(log: str) -> str | None:
     return None
 
 
-def figures_of(log: str, figures: list[str] | tuple[str, ...], where: str) -> dict[str, float]:
-    """The requested figures of a log as finite floats; SpiceError on an error line or a missing or bad figure."""
-    err = error_line(log)
-    if err:
-        raise SpiceError(f"{where}: {err}")
-    found = parse_figures(log)
+def numbers_of(found: dict[str, str], figures: list[str] | tuple[str, ...], where: str) -> dict[str, float]:
+    """The requested figures of name-to-text pairs as finite floats; SpiceError on a missing or bad one."""
     result: dict[str, float] = {}
     for fig in figures:
         if fig not in found:
@@ -105,6 +101,14 @@ def figures_of(log: str, figures: list[str] | tuple[str, ...], where: str) -> di
             raise SpiceError(f"{where}: figure {fig} = {found[fig]} is not a number")
         result[fig] = value
     return result
+
+
+def figures_of(log: str, figures: list[str] | tuple[str, ...], where: str) -> dict[str, float]:
+    """The requested figures of a log as finite floats; SpiceError on an error line or a missing or bad figure."""
+    err = error_line(log)
+    if err:
+        raise SpiceError(f"{where}: {err}")
+    return numbers_of(parse_figures(log), figures, where)
 
 
 def run_files(name: str, deck: str, files: dict[str, str] | None = None, *,

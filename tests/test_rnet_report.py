@@ -122,8 +122,44 @@ def test_swapped_ports_fail(runs):
 
 
 def test_missing_schematic_fails(runs):
-    with pytest.raises(rr.RnetError, match="exit code 1"):
+    with pytest.raises(rr.RnetError, match="exit code 1: .*there is no file network.spice"):
         figures(runs, "missing")
+
+
+def fake_signoff(monkeypatch, runs, out, log_edit):
+    """signoff sim as a stand-in that prints the real tt line and leaves the real run folder, its log edited."""
+    figures(runs, "schematic")
+    real = runs[0] / "sch" / "spec" / "rnet_dc" / "tt"
+    run_dir = out / "spec" / "rnet_dc" / "tt"
+    shutil.copytree(real, run_dir)
+    log_edit(run_dir / "run.log")
+    printed = ", ".join(f"{f}={v:.5g}" for f, v in figures(runs, "schematic").items())
+
+    def run(cmd, **kwargs):
+        return rr.subprocess.CompletedProcess(cmd, 0, stdout=f"rnet_dc tt: {printed}\n", stderr="")
+    monkeypatch.setattr(rr.subprocess, "run", run)
+
+
+def test_stand_in_run_reads_its_log(runs, tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, runs, tmp_path / "out", lambda log: None)
+    assert rr.run_sim(rr.CONFIG, corner("tt"), "schematic", tmp_path / "out", PORTS) == figures(runs, "schematic")
+
+
+def test_run_without_log_fails(runs, tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, runs, tmp_path / "out", lambda log: log.unlink())
+    with pytest.raises(rr.RnetError, match="no log"):
+        rr.run_sim(rr.CONFIG, corner("tt"), "schematic", tmp_path / "out", PORTS)
+
+
+def test_log_of_another_run_fails(runs, tmp_path, monkeypatch):
+    """A log whose R3 reads twice the printed figure (another run's, or a bench that changed) fails."""
+    def double_r3(log):
+        lines = log.read_text().splitlines()
+        lines = [f"r3_ohm = {2 * float(ln.split('=')[1]):.10e}" if ln.startswith("r3_ohm =") else ln for ln in lines]
+        log.write_text("\n".join(lines) + "\n")
+    fake_signoff(monkeypatch, runs, tmp_path / "out", double_r3)
+    with pytest.raises(rr.RnetError, match="r3_ohm printed"):
+        rr.run_sim(rr.CONFIG, corner("tt"), "schematic", tmp_path / "out", PORTS)
 
 
 def test_unknown_corner_fails(tmp_path):
@@ -163,17 +199,17 @@ def test_printed_figures_read():
     assert got["r3_ohm"] == 99920.0 and got["g_main"] == 1.5
 
 
-@pytest.mark.parametrize("text, match", [
-    (PRINTED.replace(" r3_ohm=99920,", ""), "r3_ohm missing"),
-    (PRINTED.replace("r3_ohm=99920", "r3_ohm=99.9x"), "r3_ohm = 99.9x is not a number"),
-    (PRINTED.replace("r3_ohm=99920", "r3_ohm=nan"), "not a number"),
-    (PRINTED.replace("r3_ohm=99920", "r3_ohm 99920"), "no figure"),
-    (PRINTED.replace("rnet_dc tt:", "rnet_dc ss:"), "0 lines"),
-    (PRINTED + PRINTED.splitlines()[1] + "\n", "2 lines"),
-    ("", "0 lines"),
+@pytest.mark.parametrize("text, error, match", [
+    (PRINTED.replace(" r3_ohm=99920,", ""), spice.SpiceError, "as printed: figure r3_ohm missing"),
+    (PRINTED.replace("r3_ohm=99920", "r3_ohm=99.9x"), spice.SpiceError, "r3_ohm = 99.9x is not a number"),
+    (PRINTED.replace("r3_ohm=99920", "r3_ohm=nan"), spice.SpiceError, "not a number"),
+    (PRINTED.replace("r3_ohm=99920", "r3_ohm 99920"), rr.RnetError, "no figure"),
+    (PRINTED.replace("rnet_dc tt:", "rnet_dc ss:"), rr.RnetError, "0 lines"),
+    (PRINTED + PRINTED.splitlines()[1] + "\n", rr.RnetError, "2 lines"),
+    ("", rr.RnetError, "0 lines"),
 ])
-def test_printed_figures_garbled(text, match):
-    with pytest.raises(rr.RnetError, match=match):
+def test_printed_figures_garbled(text, error, match):
+    with pytest.raises(error, match=match):
         rr.printed_figures(text, "tt", rr.FIGURES, "sim")
 
 
@@ -263,7 +299,7 @@ def test_crossings_file_garbled(tmp_path, edit, match):
     path = tmp_path / "crossings.csv"
     rr.write_crossings(path, crossing_results(crossings))
     path.write_text(edit(path.read_text()))
-    with pytest.raises(rr.RnetError, match=match):
+    with pytest.raises((rr.RnetError, spice.SpiceError), match=match):
         rr.read_crossings(path, crossings)
 
 

@@ -31,7 +31,8 @@ its voltage term is under 1e-6 at 17 mV a unit.
 The models are those that `signoff sim` supplies for each corner: the fet corner's files of the kit's combined
 library with the res and cap parameter and rescap files of the corner's res and cap (nominal where the
 corner names none). Each run's deck, spec/rnet_dc/CORNER/run.sp, lists them. The supply plays no part,
-because the bench has no supply, only the bias above, so each corner runs in its own `signoff sim`.
+because the bench has no supply, only the bias above. `signoff sim` refuses such a bench over corners of
+different supplies in one call, so each corner runs in a call of its own.
 
 ## Figures
 
@@ -138,6 +139,6 @@ the schematic against units times the unit's r_ohm (1 %) and G against 1.5 (0.5 
 fails (G = 3); a network of unequal counts (R1 4, R2 8, R3 3, R4 1 units) in a configuration of its own,
 each resistor against its own count, which a swapped R1/R2 or R3/R4 sense in the bench or its ports fails;
 the extracted netlist against the same hand values and against the schematic. The reading of `signoff sim`
-fails on a missing or garbled printed figure, a printed figure that disagrees with the log, a log cut short,
-garbled or at another temperature, a failed run, and a netlist of another port order. The crossings file
-fails when missing, garbled, short of a crossing or holding one twice.
+fails on a missing or garbled printed figure, a printed figure that disagrees with the log, a missing log, a
+log cut short, garbled or at another temperature, a failed run, and a netlist of another port order. The
+crossings file fails when missing, garbled, short of a crossing or holding one twice.
