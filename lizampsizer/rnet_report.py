@@ -187,8 +187,7 @@ def read_crossings(path: Path, corners: list[dict]) -> dict[tuple[str, str], dic
         missing = sorted(want - set(results))
         extra = sorted(set(results) - want)
         raise RnetError(f"{path}: missing {missing}, not crossings {extra}; run `{CROSSINGS_COMMAND}`")
-    return {key: results[key] for key in sorted(want, key=lambda k: ([c["name"] for c in corners].index(k[0]),
-                                                                     NETLISTS.index(k[1])))}
+    return {(c["name"], net): results[(c["name"], net)] for c in corners for net in NETLISTS}
 
 
 # temperature of one unit

@@ -111,21 +111,16 @@ def figures_of(log: str, figures: list[str] | tuple[str, ...], where: str) -> di
     return numbers_of(parse_figures(log), figures, where)
 
 
-def run_files(name: str, deck: str, files: dict[str, str] | None = None, *,
-              runs_dir: Path | None = None) -> tuple[str, Path]:
-    """Run `ngspice -b` on a deck as written, in a fresh folder build/runs/NAME-XXXX.
+def run_files(name: str, deck: str, *, runs_dir: Path | None = None) -> tuple[str, Path]:
+    """Run `ngspice -b` on a deck as written, with a .spiceinit, in a fresh folder build/runs/NAME-XXXX.
 
-    files are written beside the deck (name: text), with a .spiceinit. Returns
-    (log, run folder); raises SpiceError when ngspice is missing, exits non-zero
-    or hits the safety net.
+    Returns (log, run folder); raises SpiceError when ngspice is missing, exits non-zero or hits the safety net.
     """
     runs = Path(runs_dir) if runs_dir is not None else build_dir() / "runs"
     runs.mkdir(parents=True, exist_ok=True)
     run_dir = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=runs))
     deck_path = run_dir / f"{name}.spice"
     deck_path.write_text(deck)
-    for fname, text in (files or {}).items():
-        (run_dir / fname).write_text(text)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     log_path = run_dir / "ngspice.log"
 
