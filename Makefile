@@ -6,11 +6,11 @@ export PDK_ROOT PYTHON_EXE
 # each step prints its CPU time, children included, for the CI time table of the README
 CPUTIME = /usr/bin/time -f "cpu-time $@: %U s user + %S s system, %e s wall"
 
-.PHONY: all views install sizes bias-sizes signoff signoff-scamp signoff-preamp lock test clean
+.PHONY: all views install sizes bias-sizes add-sizes signoff signoff-scamp signoff-preamp lock test clean
 
 all: views signoff
 
-views: sizes bias-sizes netlists layout
+views: sizes bias-sizes add-sizes netlists layout
 
 # The EDA tools and the kit come with the machine; only Python packages are installed here.
 INSTALLED = build/install.stamp
@@ -27,6 +27,10 @@ sizes: $(INSTALLED)
 # scamp_bias is sized from the gm/ID tables and the scamp_rnet unit as signoff sim gives it at each corner
 bias-sizes: build/netlist/scamp_rnet.spice lookups
 	$(CPUTIME) $(PYTHON) -m lizampsizer size bias --out design/scamp_bias.sizes.json
+
+# scamp_add is sized from the lookups, the Pelgrom fit and the unit current that scamp_bias predicts
+add-sizes: bias-sizes lookups
+	$(CPUTIME) $(PYTHON) -m lizampsizer size add --out design/scamp_add.sizes.json
 
 include xschem/xschem.mk
 include layout/layout.mk

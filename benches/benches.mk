@@ -32,3 +32,12 @@ bias-report: build/netlist/scamp_bias.spice
 # The crossings run outside CI; their figures are committed with the report.
 bias-crossings: build/netlist/scamp_bias.spice
 	$(CPUTIME) $(PYTHON) -m lizampsizer.bias_report --crossings --out doc/scamp_bias.md
+
+.PHONY: add-report add-crossings
+
+add-report: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
+	$(CPUTIME) $(PYTHON) -m lizampsizer.add_report --out doc/scamp_add_benches.md
+
+# The crossings run outside CI; their figures are committed with the report.
+add-crossings: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
+	$(CPUTIME) $(PYTHON) -m lizampsizer.add_report --crossings --out doc/scamp_add_benches.md

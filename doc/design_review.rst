@@ -63,8 +63,10 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        ``tests/test_paper_spice.py::test_zeros_two_pole`` check the two-pole zeros at R2 = R1, 2 R1 and R1/2, and
        ``tests/test_paper.py::test_two_pole_zero_departs_from_eq9`` shows eq. 9 off by 12.7 % and 38 %. The fault
        swap_r1_r2_zero of signoff/scamp.toml is caught by
-       ``tests/test_paper.py::test_zero_one_pole_unequal_ratios_hand``. Not built yet: the predict bench with its
-       DC servo (step 4, row scamp:spec:pred_zero).
+       ``tests/test_paper.py::test_zero_one_pole_unequal_ratios_hand``. The predict bench (lizampsizer/predict.py)
+       holds V0 by a DC servo for the op and INN at the servo's voltage for .pz and .ac, checked by
+       ``tests/test_predict.py``. It still misses at tt (35.8 % at R2 = R1/2) and cannot run at ss, where ngspice's
+       pz gives up, so row scamp:spec:pred_zero/schematic stays open (doc/scamp_add.md).
    * - L2
      - Bias start-up never exercised, so a dead bias passed iq
      - high
@@ -137,7 +139,9 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        mismatch models at tt (doc/devices.md). ``tests/test_mismatch.py::test_a_vt_against_model_file`` holds
        A_VT to the model file's coefficient, and ``tests/test_mismatch.py::test_pelgrom_against_pairs`` holds the
        sigma of a pair at W/L = 10/2 um to a direct run of 100 pairs on another seed. Not built yet: the thd run
-       on the 40 offset seeds at tt (step 6, brief:handover).
+       on the 40 offset seeds at tt (step 6, brief:handover). ``tests/test_add_sizing.py::test_step_sigma_hand``
+       holds the step's sigma to a hand calculation, and the sizing of scamp_add prints the step (2.56 mV at
+       3 sigma, -64.7 dB) and the area that the budget needs (doc/scamp_add.md, brief:handover).
    * - B5
      - CI time undercounted
      - medium
@@ -236,5 +240,7 @@ The cases of "Design review of the plan", its "Revision". Sections in the fix co
      - Current switch referenced to REF so the handover sits at mid-rail. The AddAmp is sized within a quarter of
        the area stretch (about 0.75 mV at 3 sigma, -75 dB), the miss is listed, and a handover-free input is the
        study that follows (section 2).
-     - Not built yet. Step 4, the scamp_add issue's common-mode sweep that puts the handover within 0.1 V of REF
-       at the five corners and the crossings (brief:handover).
+     - Switch part built. MSW of scamp_add has its gate on REF, and the sizing predicts the centre 29 to 42 mV
+       above REF at the five corners (doc/scamp_add.md). The common-mode sweep add_cm, which measures the centre
+       and the spread of the total gm at the corners and crossings, is listed under brief:handover until its
+       figures are in.

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import gmid, spice
-from .size import bias, matched, rnet
+from .size import add, bias, matched, rnet
 
 
 def parser() -> argparse.ArgumentParser:
@@ -23,6 +23,11 @@ def parser() -> argparse.ArgumentParser:
                               description="Size scamp_bias from the gm/ID tables and write its sizes file.")
     bias.add_arguments(bias_p)
     bias_p.set_defaults(run=bias.run)
+    add_p = cells.add_parser("add", help="scamp_add: the AddAmp by gm/ID, with its model and handover step",
+                             description="Size scamp_add from the gm/ID tables, the Pelgrom fit and the bias of "
+                                         "scamp_bias, and write its sizes file with the model of each corner.")
+    add.add_arguments(add_p)
+    add_p.set_defaults(run=add.run)
     for name, run, what in (("inquad", matched.run_inquad, "scamp_inquad: the MainAmp's input quad, common-centroid"),
                             ("cmiller", matched.run_cmiller, "scamp_cmiller: the Miller capacitors, MIM units")):
         cell_p = cells.add_parser(name, help=what, description=f"Write the provisional sizes of {what}.")
@@ -34,6 +39,16 @@ def parser() -> argparse.ArgumentParser:
                                                 "derived from its node equations, with the paper's form beside it.")
     relations.add_argument("--latex", action="store_true", help="LaTeX instead of plain text")
     relations.set_defaults(run=run_relations)
+
+    predict_p = commands.add_parser("predict", help="the predict bench: the AddAmp model against ngspice",
+                                    description="Compare the AddAmp model of the sizes file with ngspice: the zero "
+                                                "of H at three R2/R1 and the DC gains. Run by `signoff sim "
+                                                "signoff/scamp.toml predict`.")
+    predict_p.add_argument("--sizes", type=Path, default=Path("design/scamp_add.sizes.json"),
+                           help="sizes file of scamp_add (default %(default)s)")
+    predict_p.add_argument("--rnet", type=Path, default=Path("design/scamp_rnet.sizes.json"),
+                           help="sizes file of scamp_rnet (default %(default)s)")
+    predict_p.set_defaults(run=run_predict)
 
     lookup = commands.add_parser("lookup", help="build or read the gm/ID tables of build/gmid/",
                                  description="Build the gm/ID tables through signoff sim, or look a value up.")
@@ -121,6 +136,12 @@ def run_relations(args: argparse.Namespace, argv: list[str]) -> int:
 
     sys.stdout.write(paper.format_relations(latex=args.latex))
     return 0
+
+
+def run_predict(args: argparse.Namespace, argv: list[str]) -> int:
+    from . import predict
+
+    return predict.run(args.sizes, args.rnet)
 
 
 def _join_negative_numbers(argv: list[str]) -> list[str]:

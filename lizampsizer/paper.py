@@ -28,6 +28,8 @@ symbol = SimpleNamespace(
     thd_open=sp.Symbol("THD_open_M", positive=True),
 )
 s = symbol.s
+# magnitude of the AddAmp's right-half-plane zero, which the Miller capacitor feeds forward
+symbol.zC = sp.Symbol("z_C", positive=True)
 
 # node voltages and sources
 v_src, v_test, d_out = sp.symbols("v_s v_t d")
@@ -58,6 +60,10 @@ def one_pole_model(gain0: sp.Expr, pole: sp.Expr) -> sp.Expr:
 
 def two_pole_model(gain0: sp.Expr, pole1: sp.Expr, pole2: sp.Expr) -> sp.Expr:
     return gain0 / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def two_pole_rhp_zero_model(gain0: sp.Expr, pole1: sp.Expr, pole2: sp.Expr, zero: sp.Expr) -> sp.Expr:
+    return gain0 * (1 - s / zero) / ((1 + s / pole1) * (1 + s / pole2))
 
 
 def _fig1_transfer() -> sp.Expr:
@@ -110,6 +116,10 @@ def derive() -> dict[str, Relation]:
     numerator_two = sp.numer(sp.together(h.subs(y.A, two_pole_model(y.A0, y.p1, y.p2))))
     rel["zero_polynomial"] = Relation("zeros of H with a two-pole A, as roots in s", sp.expand(numerator_two),
                                       None, "R1 A(s) + R2 = 0 cleared of the poles")
+    numerator_rhp = sp.numer(sp.together(h.subs(y.A, two_pole_rhp_zero_model(y.A0, y.p1, y.p2, y.zC))))
+    rel["zero_polynomial_rhp"] = Relation("zeros of H with a two-pole A and its right-half-plane zero, as roots in s",
+                                          sp.expand(numerator_rhp), None,
+                                          "R1 A(s) + R2 = 0 with A = A_0 (1 - s/z_C)/((1 + s/p_1)(1 + s/p_2))")
 
     # the whole system with the amplifiers as symbols
     closed = _solve(_system_equations(True, y.A_A, y.A_M), NODES)
@@ -248,6 +258,12 @@ def zeros_two_pole(*, R1, R2, A0, p1, p2):
     """Both zeros of H in the s-plane for A = A0/((1 + s/p1)(1 + s/p2)): the roots of R1 A(s) + R2 = 0."""
     values = _positive(A0=A0, p1=p1, p2=p2, R1=R1, R2=R2)
     return _roots(_coefficients("zero_polynomial", ZERO_ARGS)(*values))
+
+
+def zeros_two_pole_rhp(*, R1, R2, A0, p1, p2, zC):
+    """Both zeros of H in the s-plane for A = A0 (1 - s/zC)/((1 + s/p1)(1 + s/p2)), zC > 0 a right-half-plane zero."""
+    values = _positive(A0=A0, p1=p1, p2=p2, R1=R1, R2=R2, zC=zC)
+    return _roots(_coefficients("zero_polynomial_rhp", ZERO_ARGS + ("zC",))(*values))
 
 
 # The system's relations take the amplifier gains at one s, then the resistors.

@@ -306,6 +306,122 @@ def check_cmiller(sizes, body):
     return errors, summary
 
 
+# keys of an entry of a sizes file that lists every device with its terminals and count
+DEVICE_KEYS = ("device", "w_um", "l_um", "nf", "count", "terminals")
+CAPACITOR_KEYS = ("device", "w_um", "l_um", "count", "top", "bottom")
+TERMINAL_KEYS = ("d", "g", "s", "b")
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 1
+
+
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def unit_names(name, count):
+    return [f"X{name}"] if count == 1 else [f"X{name}_{k}" for k in range(1, count + 1)]
+
+
+def is_unit_of(instance, name):
+    return instance == f"X{name}" or re.fullmatch(re.escape(f"X{name}_") + "[0-9]+", instance) is not None
+
+
+def entry_problems(group, name, entry, keys):
+    """What keeps an entry of the sizes file from being checked, each message naming the entry."""
+    where = f"{group}.{name}"
+    if not isinstance(entry, dict):
+        return [f"{name}: {where} in the sizes file is no table"]
+    errors = [f"{name}: no {key} in {where} of the sizes file" for key in keys if key not in entry]
+    if errors:
+        return errors
+    if not whole(entry["count"]):
+        errors.append(f"{name}: {where}.count={entry['count']!r}, expected a whole number of at least 1")
+    if "nf" in keys and not whole(entry["nf"]):
+        errors.append(f"{name}: {where}.nf={entry['nf']!r}, expected a whole number of at least 1")
+    for key in ("w_um", "l_um"):
+        if not positive(entry[key]):
+            errors.append(f"{name}: {where}.{key}={entry[key]!r}, expected a positive number")
+    nets = [entry[key] for key in ("top", "bottom") if key in keys]
+    if "terminals" in keys:
+        terminals = entry["terminals"]
+        if not isinstance(terminals, dict) or any(key not in terminals for key in TERMINAL_KEYS):
+            return errors + [f"{name}: {where}.terminals={terminals!r}, expected d, g, s and b"]
+        nets = [terminals[key] for key in TERMINAL_KEYS]
+    if not all(isinstance(net, str) and net for net in nets):
+        errors.append(f"{name}: a net of {where} is no name ({', '.join(map(repr, nets))})")
+    return errors
+
+
+def check_listed(sizes, body):
+    """Each unit of each device and capacitor of the sizes file, as count instances on the terminals it lists."""
+    errors = []
+    want, entries, unchecked = {}, {}, []
+    for group, keys in (("devices", DEVICE_KEYS), ("capacitors", CAPACITOR_KEYS)):
+        for name, entry in sizes.get(group, {}).items():
+            problems = entry_problems(group, name, entry, keys)
+            if problems:
+                errors += problems
+                unchecked.append(name)
+                continue
+            entries[name] = (group, entry)
+            for unit in unit_names(name, entry["count"]):
+                if unit in want:
+                    errors.append(f"{unit}: a unit of both {want[unit]} and {name} in the sizes file")
+                want[unit] = name
+
+    cards = {}
+    for card in body:
+        name = card[0]
+        parsed = parse_instance(card)
+        errors += check_multiplier(name, parsed[2])
+        if name in cards:
+            errors.append(f"{name}: more than one card")
+        elif name in want:
+            cards[name] = parsed
+        elif not any(is_unit_of(name, entry) for entry in unchecked):
+            owner = next((entry for entry in entries if is_unit_of(name, entry)), None)
+            extra = f", {owner} has count={entries[owner][1]['count']}" if owner else ""
+            errors.append(f"{name}: no device of the sizes file{extra}")
+
+    for name, (group, entry) in entries.items():
+        units = unit_names(name, entry["count"])
+        found = sum(1 for card in body if is_unit_of(card[0], name))
+        if found != len(units):
+            errors.append(f"{name}: {found} units in the netlist, count={entry['count']} in the sizes file")
+        for unit in units:
+            if unit not in cards:
+                errors.append(f"{unit}: missing from the netlist")
+                continue
+            nodes, model, params = cards[unit]
+            if group == "capacitors":
+                errors += check_capacitor(unit, cards[unit], entry, (entry["top"], entry["bottom"]),
+                                          f"capacitors.{name}")
+                continue
+            errors += check_transistor(unit, entry, nodes, model, params)
+            nets = tuple(entry["terminals"][key] for key in TERMINAL_KEYS)
+            if tuple(nodes) != nets:
+                errors.append(f"{unit}: terminals {' '.join(nodes)}, expected {' '.join(nets)} of {name}")
+
+    transistors = sum(entry["count"] for group, entry in entries.values() if group == "devices")
+    repeated = ", ".join(f"{name} {entry['count']}" for name, (group, entry) in entries.items()
+                         if group == "devices" and entry["count"] > 1)
+    summary = f"{transistors} transistors of {len(sizes.get('devices', {}))} devices (units: {repeated or 'none'})"
+    for name, (group, entry) in entries.items():
+        if group == "capacitors":
+            summary += (f", {name} {entry['count']} units of {entry['device']} W={entry['w_um']} L={entry['l_um']} "
+                        f"MF=1 from {entry['top']} to {entry['bottom']}")
+    return errors, summary + ", terminals as listed"
+
+
+def listed(sizes):
+    """Whether the sizes file lists its devices with terminals and a count, as check_listed reads them."""
+    devices = sizes.get("devices")
+    return isinstance(devices, dict) and any(
+        isinstance(entry, dict) and ("terminals" in entry or "count" in entry) for entry in devices.values())
+
+
 CHECKS = {"scamp_bias": check_bias, "scamp_inquad": check_inquad, "scamp_cmiller": check_cmiller}
 
 
@@ -313,8 +429,10 @@ def check(sizes_path, netlist_path):
     with open(sizes_path) as f:
         sizes = json.load(f)
     cell = sizes["cell"]
-    if cell not in CHECKS:
-        return [f"{sizes_path}: no check for cell {cell}, only for {', '.join(CHECKS)}"]
+    checker = CHECKS.get(cell) or (check_listed if listed(sizes) else None)
+    if checker is None:
+        return [f"{sizes_path}: no check for cell {cell}, only for {', '.join(CHECKS)} "
+                "and cells whose devices carry terminals and a count"]
 
     ports, body, problems = subckt_body(read_cards(netlist_path), cell)
     if problems:
@@ -322,7 +440,7 @@ def check(sizes_path, netlist_path):
     errors = []
     if ports != sizes["ports"]:
         errors.append(f"{cell}: ports {' '.join(ports)}, sizes file says {' '.join(sizes['ports'])}")
-    found, summary = CHECKS[cell](sizes, body)
+    found, summary = checker(sizes, body)
     errors += found
     if not errors:
         print(f"check_devices: {netlist_path}: {summary}, ports and sizes as in {sizes_path}")

@@ -30,3 +30,23 @@ proc sizes_width {cell device} {
   set fingers [sizes_get $cell devices $device nf]
   return [format %.10g [expr {$finger * $fingers}]]
 }
+
+# Instance names of an entry of design/CELL.sizes.json that carries a count
+# (GROUP is devices or capacitors), for the name attribute: NAME when the
+# count is 1, else the list NAME_1,...,NAME_count, which xschem netlists as
+# one card per unit. A count that is no whole number of at least 1 is a Tcl
+# error, and check_devices.py then finds the units absent.
+proc sizes_instances {cell group entry} {
+  set count [sizes_get $cell $group $entry count]
+  if {![string is integer -strict $count] || $count < 1} {
+    error "sizes_instances: $cell $group $entry count is $count, not a whole number of at least 1"
+  }
+  if {$count == 1} {
+    return $entry
+  }
+  set names {}
+  for {set k 1} {$k <= $count} {incr k} {
+    lappend names ${entry}_$k
+  }
+  return [join $names ,]
+}

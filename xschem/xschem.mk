@@ -17,7 +17,7 @@ define xschem_netlist
 endef
 
 .PHONY: netlists
-netlists: build/netlist/scamp_rnet.spice build/netlist/scamp_bias.spice
+netlists: build/netlist/scamp_rnet.spice build/netlist/scamp_bias.spice build/netlist/scamp_add.spice
 
 # Each check fails when the counts or sizes drawn in the schematic differ from
 # the sizes file, and then removes the netlist so that make does not take it
@@ -31,3 +31,8 @@ build/netlist/scamp_bias.spice: xschem/scamp_bias.sch design/scamp_bias.sizes.js
 		xschem/check_devices.py xschem/check_netlist.py $(XSCHEM_DEPS)
 	$(xschem_netlist)
 	$(PYTHON) xschem/check_devices.py design/scamp_bias.sizes.json $@ || { rm -f $@; exit 1; }
+
+build/netlist/scamp_add.spice: xschem/scamp_add.sch design/scamp_add.sizes.json \
+		xschem/check_devices.py xschem/check_netlist.py $(XSCHEM_DEPS)
+	$(xschem_netlist)
+	$(PYTHON) xschem/check_devices.py design/scamp_add.sizes.json $@ || { rm -f $@; exit 1; }

@@ -1,0 +1,367 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+SIZES = REPO / "design" / "scamp_add.sizes.json"
+CHECK = REPO / "xschem" / "check_devices.py"
+PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
+# the flags of the xschem line of xschem/xschem.mk
+XSCHEM_FLAGS = ["-n", "-s", "-q", "-x", "--rcfile"]
+MK_RULE = "build/netlist/scamp_add.spice: xschem/scamp_add.sch design/scamp_add.sizes.json"
+MK_CHECK_LINE = "$(PYTHON) xschem/check_devices.py design/scamp_add.sizes.json $@ || { rm -f $@; exit 1; }"
+
+
+def netlist(root, out):
+    """xschem/scamp_add.sch under root netlisted into out, sizes read from root/design."""
+    home = out / "home"
+    (home / ".xschem").mkdir(parents=True)   # xschem in batch exits 1 without it (xschem.mk)
+    proc = subprocess.run(["xschem", *XSCHEM_FLAGS, str(root / "xschem/xschemrc"), "-o", str(out),
+                           str(root / "xschem/scamp_add.sch")],
+                          cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env=dict(os.environ, HOME=str(home), PDK_ROOT=PDK_ROOT), timeout=60)
+    path = out / "scamp_add.spice"
+    assert proc.returncode == 0 and path.stat().st_size > 0, proc.stdout + proc.stderr
+    return path
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return json.loads(SIZES.read_text())
+
+
+@pytest.fixture(scope="module")
+def fresh_netlist(tmp_path_factory):
+    return netlist(REPO, tmp_path_factory.mktemp("netlist"))
+
+
+def units(sizes, name):
+    """Instance names of a device or capacitor of the sizes file."""
+    entry = sizes["devices"].get(name) or sizes["capacitors"][name]
+    count = entry["count"]
+    return [f"X{name}"] if count == 1 else [f"X{name}_{k}" for k in range(1, count + 1)]
+
+
+def copied_design(tmp_path, edit):
+    """The xschem folder and an edited sizes file under tmp_path, as sizes.tcl finds them (../design)."""
+    (tmp_path / "xschem").mkdir()
+    for name in ("xschemrc", "sizes.tcl", "scamp_add.sch"):
+        shutil.copy(REPO / "xschem" / name, tmp_path / "xschem" / name)
+    data = json.loads(SIZES.read_text())
+    edit(data)
+    (tmp_path / "design").mkdir()
+    path = tmp_path / "design" / "scamp_add.sizes.json"
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+def run_check(sizes_path, netlist_path):
+    return subprocess.run([sys.executable, str(CHECK), str(sizes_path), str(netlist_path)],
+                          capture_output=True, text=True, timeout=30)
+
+
+def assert_passes(proc):
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert "check_devices:" in proc.stdout and not proc.stderr, proc.stdout + proc.stderr
+
+
+def assert_fails(proc, *named):
+    assert proc.returncode == 1, proc.stdout + proc.stderr
+    assert "check_devices:" not in proc.stdout, proc.stdout
+    for text in named:
+        assert text in proc.stderr, proc.stderr
+
+
+def write_case(tmp_path, name, text, how):
+    path = tmp_path / f"{name}.spice"
+    path.write_text(f"* case {name}: the fresh xschem netlist of scamp_add with {how}\n{text}")
+    return path
+
+
+def sizes_case(tmp_path, edit):
+    data = json.loads(SIZES.read_text())
+    edit(data)
+    path = tmp_path / "case.sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+# Each netlist fault is an edit of the netlist xschem has just written, and the unit names come from the sizes
+# file, so that no case goes stale when the cell is resized. Each edit asserts that it found what it edits.
+def card_index(lines, name):
+    hit = [i for i, line in enumerate(lines) if line.split()[:1] == [name]]
+    assert len(hit) == 1, f"{len(hit)} cards {name}"
+    return hit[0]
+
+
+def edit_card(text, name, old, new):
+    lines = text.splitlines()
+    i = card_index(lines, name)
+    lines[i], n = re.subn(old, new, lines[i])
+    assert n == 1, f"{name}: {old} found {n} times"
+    return "\n".join(lines) + "\n"
+
+
+def drop_card(text, name):
+    lines = text.splitlines()
+    del lines[card_index(lines, name)]
+    return "\n".join(lines) + "\n"
+
+
+def copy_card(text, name, new_name):
+    lines = text.splitlines()
+    i = card_index(lines, name)
+    lines.insert(i + 1, new_name + lines[i][len(name):])
+    return "\n".join(lines) + "\n"
+
+
+def nodes_of(text, name, count):
+    lines = text.splitlines()
+    return lines[card_index(lines, name)].split()[1:1 + count]
+
+
+def set_nodes(text, name, nodes):
+    lines = text.splitlines()
+    i = card_index(lines, name)
+    words = lines[i].split()
+    lines[i] = " ".join([words[0], *nodes, *words[1 + len(nodes):]])
+    return "\n".join(lines) + "\n"
+
+
+def scale_param(text, name, key, factor):
+    lines = text.splitlines()
+    value = float(re.search(rf"\b{key}=(\S+)", lines[card_index(lines, name)]).group(1))
+    return edit_card(text, name, rf"\b{key}=\S+", f"{key}={value * factor:.12g}")
+
+
+def swap_drain_source(text, name):
+    drain, gate, source, body = nodes_of(text, name, 4)
+    assert drain != source
+    return set_nodes(text, name, [source, gate, drain, body])
+
+
+def expected(sizes, name):
+    terminals = sizes["devices"][name]["terminals"]
+    return " ".join(terminals[key] for key in "dgsb")
+
+
+# real netlist
+def test_makefile_lines():
+    text = (REPO / "xschem/xschem.mk").read_text()
+    assert f"$(XSCHEM) {' '.join(XSCHEM_FLAGS)} $(XSCHEM_RC) -o $(@D) $<" in text
+    assert MK_RULE in text and MK_CHECK_LINE in text
+    targets = re.search(r"^netlists:(.*)$", text, re.M).group(1).split()
+    assert "build/netlist/scamp_add.spice" in targets
+
+
+def test_real_netlist_passes(fresh_netlist, sizes):
+    proc = run_check(SIZES, fresh_netlist)
+    assert_passes(proc)
+    transistors = sum(entry["count"] for entry in sizes["devices"].values())
+    assert f"{transistors} transistors of {len(sizes['devices'])} devices" in proc.stdout
+    cc = sizes["capacitors"]["CC"]
+    assert (f"CC {cc['count']} units of {cc['device']} W={cc['w_um']} L={cc['l_um']} MF=1 "
+            f"from {cc['top']} to {cc['bottom']}") in proc.stdout
+
+
+def test_every_unit_drawn_once(fresh_netlist, sizes):
+    names = [line.split()[0] for line in fresh_netlist.read_text().splitlines() if line.startswith("X")]
+    want = [unit for name in [*sizes["devices"], *sizes["capacitors"]] for unit in units(sizes, name)]
+    assert sorted(names) == sorted(want)
+
+
+def test_no_multiplier_above_one(fresh_netlist):
+    for line in fresh_netlist.read_text().splitlines():
+        for m in re.finditer(r"\b(?:mult|m)=(\S+)", line):
+            assert float(m.group(1)) == 1, line
+
+
+def test_internal_nets_named(fresh_netlist, sizes):
+    """Benches probe the internal nets by the names of the sizes file."""
+    nets = {net for line in fresh_netlist.read_text().splitlines() if line.startswith("X")
+            for net in line.split()[1:5]}
+    named = {net for entry in sizes["devices"].values() for net in entry["terminals"].values()}
+    assert named - set(sizes["ports"]) <= nets
+    assert {"PTAIL", "NTAIL", "SWD", "FBL", "FBR", "FTL", "FTR", "MIR", "OUT1"} <= nets
+
+
+# The schematic reads sizes and counts at netlisting, so a regenerated sizes file needs no redrawing.
+def test_schematic_follows_sizes_file(tmp_path, sizes):
+    def resized(d):
+        d["devices"]["M2"]["count"] -= 2
+        d["devices"]["ML"]["count"] += 1
+        d["devices"]["MB1"]["count"] = 1
+        d["devices"]["MN1"]["w_um"] += 0.5
+        d["devices"]["MN1"]["nf"] += 1
+        d["capacitors"]["CC"]["count"] -= 1
+        d["capacitors"]["CC"]["w_um"] -= 2.5
+
+    copy = copied_design(tmp_path, resized)
+    built = netlist(tmp_path, tmp_path / "out")
+    data = json.loads(copy.read_text())
+    text = built.read_text()
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    for name in ("M2", "ML", "MB1", "CC"):
+        assert sorted(units(data, name)) == sorted(n for n in names if re.fullmatch(rf"X{name}(_[0-9]+)?", n))
+    entry = data["devices"]["MN1"]
+    assert f"W={entry['w_um'] * entry['nf']:.10g} nf={entry['nf']} " in text
+    assert_passes(run_check(copy, built))
+    m2 = sizes["devices"]["M2"]["count"]
+    assert_fails(run_check(SIZES, built), f"XM2_{m2}: missing from the netlist",
+                 f"M2: {m2 - 2} units in the netlist, count={m2} in the sizes file",
+                 f"XML_{sizes['devices']['ML']['count'] + 1}: no device of the sizes file, ML has count=",
+                 "XMB1: no device of the sizes file, MB1 has count=", "XMN1: W=", "XMN1: nf=", "XCC_1: W=")
+
+
+def test_count_not_whole_stops_netlist(tmp_path):
+    """A garbled count leaves xschem no unit names, and the check finds the units absent."""
+    copy = copied_design(tmp_path, lambda d: d["devices"]["MT2"].update(count=2.5))
+    built = netlist(tmp_path, tmp_path / "out")
+    assert_fails(run_check(copy, built), "MT2: devices.MT2.count=2.5")
+    assert_fails(run_check(SIZES, built), "XMT2_1: missing from the netlist")
+
+
+# netlist faults
+def last(sizes, name):
+    return units(sizes, name)[-1]
+
+
+def plates(sizes, order):
+    cc = sizes["capacitors"]["CC"]
+    return " ".join([cc["top"], cc["bottom"]][::order])
+
+
+FAULTS = {
+    # name: (edit, how, messages it must print), each of the three a function of the sizes file
+    "unit_missing": (lambda t, s: drop_card(t, last(s, "M2")), lambda s: f"{last(s, 'M2')} deleted",
+                     lambda s: [f"{last(s, 'M2')}: missing from the netlist",
+                                f"M2: {s['devices']['M2']['count'] - 1} units in the netlist"]),
+    "single_device_missing": (lambda t, s: drop_card(t, "XMMO"), lambda s: "XMMO deleted",
+                              lambda s: ["XMMO: missing from the netlist"]),
+    "capacitor_unit_missing": (lambda t, s: drop_card(t, last(s, "CC")), lambda s: f"{last(s, 'CC')} deleted",
+                               lambda s: [f"{last(s, 'CC')}: missing from the netlist",
+                                          f"CC: {s['capacitors']['CC']['count'] - 1} units in the netlist"]),
+    "unit_extra": (lambda t, s: copy_card(t, last(s, "ML"), f"XML_{s['devices']['ML']['count'] + 1}"),
+                   lambda s: "one ML unit more",
+                   lambda s: [f"XML_{s['devices']['ML']['count'] + 1}: no device of the sizes file, ML has count=",
+                              f"ML: {s['devices']['ML']['count'] + 1} units in the netlist"]),
+    "instance_extra": (lambda t, s: copy_card(t, "XMSW", "XMSW2"), lambda s: "a copy of XMSW as XMSW2",
+                       lambda s: ["XMSW2: no device of the sizes file"]),
+    "unit_twice": (lambda t, s: copy_card(t, units(s, "MPC1")[0], units(s, "MPC1")[0]),
+                   lambda s: f"{units(s, 'MPC1')[0]} written twice",
+                   lambda s: [f"{units(s, 'MPC1')[0]}: more than one card"]),
+    "w_wrong": (lambda t, s: scale_param(t, "XMN1", "W", 1.1), lambda s: "W of XMN1 10 % wide",
+                lambda s: ["XMN1: W=", "sizes file says w_um * nf ="]),
+    "unit_w_past_limit": (lambda t, s: scale_param(t, units(s, "MT2")[-1], "W", 1 + 2e-6),
+                          lambda s: f"W of {units(s, 'MT2')[-1]} 2 ppm wide", lambda s: [f"{units(s, 'MT2')[-1]}: W="]),
+    "w_garbled": (lambda t, s: edit_card(t, units(s, "MB2")[0], r"\bW=\S+", "W=?"),
+                  lambda s: f"W of {units(s, 'MB2')[0]} as xschem writes a failed tcleval",
+                  lambda s: [f"{units(s, 'MB2')[0]}: W=?"]),
+    "w_absent": (lambda t, s: edit_card(t, "XMP2", r" W=\S+", ""), lambda s: "no W on XMP2",
+                 lambda s: ["XMP2: W=None"]),
+    "l_wrong": (lambda t, s: scale_param(t, last(s, "ML"), "L", 0.5), lambda s: f"L of {last(s, 'ML')} halved",
+                lambda s: [f"{last(s, 'ML')}: L="]),
+    "nf_one_more": (lambda t, s: edit_card(t, "XMP1", r"\bnf=(\d+)", lambda m: f"nf={int(m.group(1)) + 1}"),
+                    lambda s: "nf of XMP1 one more", lambda s: ["XMP1: nf="]),
+    "wrong_model": (lambda t, s: edit_card(t, "XMMD", "nfet_g5v0d10v5", "nfet_01v8"),
+                    lambda s: "XMMD of model nfet_01v8",
+                    lambda s: ["XMMD: model sky130_fd_pr__nfet_01v8, sizes file says sky130_fd_pr__nfet_g5v0d10v5"]),
+    "m_2": (lambda t, s: edit_card(t, units(s, "M2")[0], r"\bm=1\b", "m=2"), lambda s: f"m=2 on {units(s, 'M2')[0]}",
+            lambda s: [f"{units(s, 'M2')[0]}: m=2"]),
+    "terminal_swapped": (lambda t, s: swap_drain_source(t, last(s, "MNC2")),
+                         lambda s: f"drain and source of {last(s, 'MNC2')} swapped",
+                         lambda s: [f"{last(s, 'MNC2')}: terminals ", f"expected {expected(s, 'MNC2')} of MNC2"]),
+    "gate_moved": (lambda t, s: set_nodes(t, units(s, "MT1")[0], [s["devices"]["MT1"]["terminals"]["d"], "FTR"]),
+                   lambda s: f"the gate of {units(s, 'MT1')[0]} on FTR",
+                   lambda s: [f"{units(s, 'MT1')[0]}: terminals ", f"expected {expected(s, 'MT1')} of MT1"]),
+    "pair_inputs_crossed": (lambda t, s: set_nodes(t, "XMN2", nodes_of(t, "XMN2", 1) + ["INP"]),
+                            lambda s: "the gate of XMN2 on INP",
+                            lambda s: ["XMN2: terminals ", f"expected {expected(s, 'MN2')} of MN2"]),
+    "body_on_vss": (lambda t, s: set_nodes(t, "XMSW", nodes_of(t, "XMSW", 3) + ["VSS"]),
+                    lambda s: "the body of XMSW on VSS", lambda s: ["XMSW: terminals ", "expected "]),
+    "capacitor_plates_swapped": (lambda t, s: set_nodes(t, units(s, "CC")[0], nodes_of(t, units(s, "CC")[0], 2)[::-1]),
+                                 lambda s: f"the plates of {units(s, 'CC')[0]} swapped",
+                                 lambda s: [f"{units(s, 'CC')[0]}: terminals {plates(s, -1)}, "
+                                            f"expected {plates(s, 1)}"]),
+    "capacitor_w_wrong": (lambda t, s: scale_param(t, last(s, "CC"), "W", 1.01),
+                          lambda s: f"W of {last(s, 'CC')} 1 % wide",
+                          lambda s: [f"{last(s, 'CC')}: W=", "sizes file says capacitors.CC.w_um="]),
+    "capacitor_l_wrong": (lambda t, s: scale_param(t, units(s, "CC")[0], "L", 0.99),
+                          lambda s: f"L of {units(s, 'CC')[0]} 1 % short",
+                          lambda s: [f"{units(s, 'CC')[0]}: L=", "sizes file says capacitors.CC.l_um="]),
+    "ports_out_of_order": (lambda t, s: t.replace(" INP INN ", " INN INP ", 1), lambda s: "INP and INN swapped on "
+                           "the .subckt card", lambda s: ["scamp_add: ports VDD VSS INN INP "]),
+    "truncated_no_ends": (lambda t, s: t[: len(t) // 2], lambda s: "the text cut in half (no .ends)",
+                          lambda s: [".subckt scamp_add has no .ends"]),
+}
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_netlist_fault_fails(fault, fresh_netlist, sizes, tmp_path):
+    edit, how, messages = FAULTS[fault]
+    text = fresh_netlist.read_text()
+    faulty = edit(text, sizes)
+    assert faulty != text
+    assert_fails(run_check(SIZES, write_case(tmp_path, fault, faulty, how(sizes))), *messages(sizes))
+
+
+def test_missing_netlist_fails(tmp_path):
+    missing = tmp_path / "no_such.spice"
+    assert_fails(run_check(SIZES, missing), "cannot read", str(missing))
+
+
+# sizes faults, checked against the fresh netlist
+def pop_terminal(d, name, key):
+    d["devices"][name]["terminals"].pop(key)
+
+
+SIZES_FAULTS = {
+    "no_l_um": (lambda d: d["devices"]["MT"].pop("l_um"), ["MT: no l_um in devices.MT of the sizes file"]),
+    "no_count": (lambda d: d["devices"]["MB1"].pop("count"), ["MB1: no count in devices.MB1 of the sizes file"]),
+    "no_terminals": (lambda d: d["devices"]["MPC2"].pop("terminals"),
+                     ["MPC2: no terminals in devices.MPC2 of the sizes file"]),
+    "no_gate": (lambda d: pop_terminal(d, "MN1", "g"), ["MN1: devices.MN1.terminals=", "expected d, g, s and b"]),
+    "no_capacitor_top": (lambda d: d["capacitors"]["CC"].pop("top"), ["CC: no top in capacitors.CC of the sizes file"]),
+    "w_um_garbled": (lambda d: d["devices"]["MP1"].update(w_um="20,1"), ["MP1: devices.MP1.w_um='20,1'"]),
+    "w_um_nan": (lambda d: d["devices"]["MMD"].update(w_um=float("nan")), ["MMD: devices.MMD.w_um=nan"]),
+    "nf_fraction": (lambda d: d["devices"]["MN2"].update(nf=1.5), ["MN2: devices.MN2.nf=1.5"]),
+    "count_zero": (lambda d: d["devices"]["ML"].update(count=0), ["ML: devices.ML.count=0"]),
+    "count_text": (lambda d: d["capacitors"]["CC"].update(count="8"), ["CC: capacitors.CC.count='8'"]),
+    "w_changed": (lambda d: d["devices"]["MN2"].update(w_um=d["devices"]["MN2"]["w_um"] + 0.01),
+                  ["XMN2: W=", "sizes file says w_um * nf ="]),
+    "terminal_changed": (lambda d: d["devices"]["MMO"]["terminals"].update(g="SWD_X"),
+                         ["XMMO: terminals ", "SWD_X"]),
+    "capacitor_plates_swapped": (lambda d: d["capacitors"]["CC"].update(top="V0", bottom="OUT1"),
+                                 ["terminals OUT1 V0, expected V0 OUT1"]),
+    "device_removed": (lambda d: d["devices"].pop("MMO"), ["XMMO: no device of the sizes file"]),
+    "device_added": (lambda d: d["devices"].update(MX=dict(d["devices"]["MMO"])), ["XMX: missing from the netlist"]),
+    "ports_out_of_order": (lambda d: d.update(ports=[d["ports"][1], d["ports"][0], *d["ports"][2:]]),
+                           ["scamp_add: ports VDD VSS ", "sizes file says VSS VDD "]),
+    "no_devices": (lambda d: d.pop("devices"), ["no check for cell scamp_add"]),
+}
+
+
+@pytest.mark.parametrize("fault", SIZES_FAULTS)
+def test_sizes_fault_fails(fault, fresh_netlist, tmp_path):
+    edit, messages = SIZES_FAULTS[fault]
+    assert_fails(run_check(sizes_case(tmp_path, edit), fresh_netlist), *messages)
+
+
+def test_count_changed_fails(fresh_netlist, sizes, tmp_path):
+    count = sizes["devices"]["M2"]["count"]
+    path = sizes_case(tmp_path, lambda d: d["devices"]["M2"].update(count=count + 1))
+    assert_fails(run_check(path, fresh_netlist), f"XM2_{count + 1}: missing from the netlist",
+                 f"M2: {count} units in the netlist, count={count + 1} in the sizes file")
+
+
+def test_truncated_sizes_fails(fresh_netlist, tmp_path):
+    text = SIZES.read_text()
+    path = tmp_path / "case.sizes.json"
+    path.write_text(text[: len(text) // 2])
+    assert_fails(run_check(path, fresh_netlist), "cannot read: JSONDecodeError")

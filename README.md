@@ -44,8 +44,8 @@ the CPU time (user plus system) of the last run of `.ci/run` on a clean clone.
 | swing | swing bench (not built yet) | 12 | none |
 | supply | supply bench (not built yet) | 4 | none |
 | mainamp, loop, psrr, noise | their benches (not built yet) | 6 | none |
-| offset and predict | offset bench, `lizampsizer predict` (not built yet) | 8 | none |
-| faults | the faults check of `signoff run signoff/scamp.toml` (swap_r1_r2_zero) | 23 | 18 s wall, inside the line above |
+| offset and predict | offset bench (not built yet), `lizampsizer predict` (inside the sign-off line above) | 8 | see the sign-off line |
+| faults | the faults check of `signoff run signoff/scamp.toml` (swap_r1_r2_zero, swap_r1_r2_predict) | 23 | 18 s wall, inside the line above |
 | preamp | `signoff run signoff/preamp.toml` (lock and spec rows only) | 20 | 0.4 |
 | whole run | `.ci/run`, as its closing `times` prints it | 100 | 196.5 |
 
@@ -73,7 +73,7 @@ specification's ranges as corners, for the runs of each block's shortest bench o
 
 | folder | what |
 |---|---|
-| lizampsizer/ | the tool: `lizampsizer size rnet` and `lizampsizer size bias` write design/scamp_rnet.sizes.json and design/scamp_bias.sizes.json, `lizampsizer relations [--latex]` prints the paper's relations as lizampsizer/paper.py derives them from the node equations, and `lizampsizer lookup build` and `lizampsizer lookup get` build and read the gm/ID tables (lizampsizer/gmid.py) |
+| lizampsizer/ | the tool: `lizampsizer size rnet`, `lizampsizer size bias` and `lizampsizer size add` write design/scamp_rnet.sizes.json, design/scamp_bias.sizes.json and design/scamp_add.sizes.json, `lizampsizer predict` is the predict bench of signoff/scamp.toml (the AddAmp's zeros and gains against ngspice), `lizampsizer relations [--latex]` prints the paper's relations as lizampsizer/paper.py derives them from the node equations, and `lizampsizer lookup build` and `lizampsizer lookup get` build and read the gm/ID tables (lizampsizer/gmid.py) |
 | design/ | sizes files, written by the tool and committed; schematic and layout both read them |
 | xschem/ | schematics, netlisted in batch into build/netlist/ |
 | layout/ | Magic Tcl device cells and klayout.db assembly into build/gds/ |

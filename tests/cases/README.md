@@ -11,3 +11,8 @@
 | bias_tc_tt.txt | command.log of bias_tc at tt | the same command with bias_tc |
 | bias_start_settled.txt | a settled start-up record: ngspice's log of bias_start's tt deck (run.sp of the run above) with 1 pF added from xdut.na to 0 | `ngspice -b run.sp` on that copy |
 | cmiller_unequal.spice | an extracted netlist of scamp_cmiller in the form that the sign-off's extraction writes, with unequal C1 (3 units of 11.03 x 11.03 um) and C2 (6.85 x 9.85 um, once and with m=2), a continued card, dummies and wiring capacitors | written for the tests |
+| predict_pz_tt.txt, predict_ac_tt.txt | the pz and ac results of the predict bench's held run at tt, R2 = R1 | `signoff sim signoff/scamp.toml predict --corner tt --schematic -j 1 --out build/predict_try/tt` on the scratch AddAmp netlist of that day |
+| predict_pz_aborted.txt, predict_pz_gave_up.txt | ngspice logs of a pz that was aborted and of one that gave up (iteration limit) | the same runs |
+| predict_pz_garbled.txt | a zero line that ngspice printed with a note written into it | the same runs |
+| predict_pz_missing.txt, predict_pz_none.txt | a zero without its conjugate, and a pz result with no zeros | written for the tests |
+| predict_add.sizes.json | a scamp_add sizes file with made-up model numbers per corner | written for the tests |
