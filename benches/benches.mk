@@ -33,7 +33,7 @@ bias-report: build/netlist/scamp_bias.spice
 bias-crossings: build/netlist/scamp_bias.spice
 	$(CPUTIME) $(PYTHON) -m lizampsizer.bias_report --crossings --out doc/scamp_bias.md
 
-.PHONY: add-report add-crossings
+.PHONY: add-report add-crossings add-doc
 
 add-report: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
 	$(CPUTIME) $(PYTHON) -m lizampsizer.add_report --out doc/scamp_add_benches.md
@@ -41,3 +41,7 @@ add-report: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
 # The crossings run outside CI; their figures are committed with the report.
 add-crossings: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
 	$(CPUTIME) $(PYTHON) -m lizampsizer.add_report --crossings --out doc/scamp_add_benches.md
+
+# doc/scamp_add.md: the sizes of scamp_add and the predict bench at tt, ss and ff
+add-doc: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice build/netlist/scamp_rnet.spice
+	$(CPUTIME) $(PYTHON) -m lizampsizer.add_doc --out doc/scamp_add.md

@@ -64,9 +64,9 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        ``tests/test_paper.py::test_two_pole_zero_departs_from_eq9`` shows eq. 9 off by 12.7 % and 38 %. The fault
        swap_r1_r2_zero of signoff/scamp.toml is caught by
        ``tests/test_paper.py::test_zero_one_pole_unequal_ratios_hand``. The predict bench (lizampsizer/predict.py)
-       holds V0 by a DC servo for the op and INN at the servo's voltage for .pz and .ac, checked by
-       ``tests/test_predict.py``. It still misses at tt (35.8 % at R2 = R1/2) and cannot run at ss, where ngspice's
-       pz gives up, so row scamp:spec:pred_zero/schematic stays open (doc/scamp_add.md).
+       holds V0 by a DC servo for the op and INN at the servo's voltage for .pz and .ac, and takes the
+       simulated zero that a rational fit of the .ac confirms (``tests/test_predict.py``). pred_zero/schematic is
+       met at tt, ss and ff (13.0, 12.9 and 15.9 %, doc/scamp_add.md); the extracted row waits for the layout.
    * - L2
      - Bias start-up never exercised, so a dead bias passed iq
      - high
@@ -140,8 +140,8 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        A_VT to the model file's coefficient, and ``tests/test_mismatch.py::test_pelgrom_against_pairs`` holds the
        sigma of a pair at W/L = 10/2 um to a direct run of 100 pairs on another seed. Not built yet: the thd run
        on the 40 offset seeds at tt (step 6, brief:handover). ``tests/test_add_sizing.py::test_step_sigma_hand``
-       holds the step's sigma to a hand calculation, and the sizing of scamp_add prints the step (2.56 mV at
-       3 sigma, -64.7 dB) and the area that the budget needs (doc/scamp_add.md, brief:handover).
+       holds the step's sigma to a hand calculation, and the sizing of scamp_add prints the step (2.37 mV at
+       3 sigma, -65.4 dB) and the area that the budget needs (doc/scamp_add.md, brief:handover).
    * - B5
      - CI time undercounted
      - medium
@@ -240,7 +240,7 @@ The cases of "Design review of the plan", its "Revision". Sections in the fix co
      - Current switch referenced to REF so the handover sits at mid-rail. The AddAmp is sized within a quarter of
        the area stretch (about 0.75 mV at 3 sigma, -75 dB), the miss is listed, and a handover-free input is the
        study that follows (section 2).
-     - Switch part built. MSW of scamp_add has its gate on REF, and the sizing predicts the centre 29 to 42 mV
-       above REF at the five corners (doc/scamp_add.md). The common-mode sweep add_cm, which measures the centre
-       and the spread of the total gm at the corners and crossings, is listed under brief:handover until its
-       figures are in.
+     - Switch part shown. MSW of scamp_add has its gate on REF, and the common-mode sweep add_cm puts the
+       handover 30 to 46 mV above REF with the total gm within 8.4 % from 0.2 V to VDD - 0.2 V at the five
+       corners and the five crossings (doc/scamp_add_benches.md, `make add-crossings`). The step itself misses
+       its budget (brief:handover).

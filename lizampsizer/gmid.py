@@ -1,7 +1,8 @@
-"""gm/ID lookup tables of nfet_g5v0d10v5 and pfet_g5v0d10v5, one per corner, swept in ngspice.
-
-Every voltage and current is a magnitude, so the pfet reads like the nfet: VGS, VDS and VSB are |V|, id is the
+"""Every voltage and current is a magnitude, so the pfet reads like the nfet: VGS, VDS and VSB are |V|, id is the
 drain current's magnitude, vth and vdsat are magnitudes. Widths are in um, currents in A, capacitances in F.
+
+Each corner has two tables from the same ngspice run: CORNER.npz at the width WIDTH_UM, and CORNER_units.npz at
+the unit devices' own widths (UNIT_WIDTHS_UM), whose values are those of one whole unit device.
 """
 
 from __future__ import annotations
@@ -9,6 +10,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import resource
 import sys
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
@@ -28,6 +30,9 @@ VGS_MAX = 3.6
 VDS_STEP = 0.1
 VDS_MAX = 3.6
 VSB = (0.0, 0.25, 0.5, 1.0, 1.5, 2.0)
+# the unit devices of scamp_bias (design/scamp_bias.sizes.json), which the amplifier repeats
+UNIT_WIDTHS_UM = {"nfet": 1.55, "pfet": 4.07}
+UNIT_LENGTHS_UM = (2.0, 4.0)
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "vth", "vdsat")
 DERIVED = ("gm_id", "id_w", "gm_gds", "ft")
 CONFIG = Path("signoff/scamp.toml")
@@ -57,6 +62,10 @@ def table_path(corner: str, directory: Path | None = None) -> Path:
     return Path(directory or tables_dir()) / f"{corner}.npz"
 
 
+def units_path(corner: str, directory: Path | None = None) -> Path:
+    return Path(directory or tables_dir()) / f"{corner}_units.npz"
+
+
 # sweep deck, run by `signoff sim` as a command bench
 CELL = "gmid_devices"
 INNER = {"nfet": "xn", "pfet": "xp"}
@@ -66,12 +75,19 @@ def _instance(k: int) -> str:
     return f"xl{k}"
 
 
-def _param(kind: str, k: int, quantity: str) -> str:
-    return f"@m.{_instance(k)}.{INNER[kind]}.m{DEVICES[kind]}[{quantity}]"
+def _unit_instance(k: int) -> str:
+    return f"xu{k}"
 
 
-def sweep_deck(header: Path, netlist: Path, lengths=LENGTHS_UM, vsb=VSB) -> str:
-    """One gmid_devices a length side by side, one dc sweep of VGS inside VDS for each VSB, a raw file each."""
+def _param(kind: str, instance: str, quantity: str) -> str:
+    return f"@m.{instance}.{INNER[kind]}.m{DEVICES[kind]}[{quantity}]"
+
+
+def sweep_deck(header: Path, netlist: Path, lengths=LENGTHS_UM, vsb=VSB, unit_lengths=UNIT_LENGTHS_UM) -> str:
+    """One gmid_devices a length side by side, one dc sweep of VGS inside VDS for each VSB, a raw file each.
+
+    The unit devices are further gmid_devices at their own widths, on the same nodes, so the one sweep covers both.
+    """
     vgs, vds = vgs_grid(), vds_grid()
     lines = [f"* gm/ID sweeps of {', '.join(DEVICES.values())}", f".include {header}", f".include {netlist}",
              "vg g 0 0", "vd d 0 0", "vb b 0 0",
@@ -79,8 +95,11 @@ def sweep_deck(header: Path, netlist: Path, lengths=LENGTHS_UM, vsb=VSB) -> str:
              "egp gp 0 g 0 -1", "edp dp 0 d 0 -1", "ebp bp 0 b 0 -1"]
     for k, length in enumerate(lengths):
         lines.append(f"{_instance(k)} d g 0 b dp gp 0 bp {CELL} w={WIDTH_UM} l={length}")
-    saves = ["v(g)", "v(d)"] + [_param(kind, k, q) for kind in DEVICES for k in range(len(lengths))
-                                for q in QUANTITIES]
+    for k, length in enumerate(unit_lengths):
+        lines.append(f"{_unit_instance(k)} d g 0 b dp gp 0 bp {CELL} wn={UNIT_WIDTHS_UM['nfet']} "
+                     f"wp={UNIT_WIDTHS_UM['pfet']} l={length}")
+    instances = [_instance(k) for k in range(len(lengths))] + [_unit_instance(k) for k in range(len(unit_lengths))]
+    saves = ["v(g)", "v(d)"] + [_param(kind, name, q) for kind in DEVICES for name in instances for q in QUANTITIES]
     lines += [".control", "set filetype=binary"]
     lines += ["save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8)]
     for j, v in enumerate(vsb):
@@ -139,8 +158,12 @@ def _vector_name(name: str) -> str:
     return name
 
 
-def table_from_raws(raws: list[dict[str, np.ndarray]], lengths=LENGTHS_UM, vsb=VSB) -> dict[str, np.ndarray]:
-    """Arrays device -> (quantity, L, VSB, VDS, VGS), checked against the grid the deck asked for."""
+def table_from_raws(raws: list[dict[str, np.ndarray]], lengths=LENGTHS_UM, vsb=VSB,
+                    instance=_instance) -> dict[str, np.ndarray]:
+    """Arrays device -> (quantity, L, VSB, VDS, VGS), checked against the grid the deck asked for.
+
+    instance names the deck's instance of each length (_unit_instance for the unit table).
+    """
     vgs, vds = vgs_grid(), vds_grid()
     if len(raws) != len(vsb):
         raise TableError(f"{len(raws)} sweeps, want one per VSB ({len(vsb)})")
@@ -157,7 +180,7 @@ def table_from_raws(raws: list[dict[str, np.ndarray]], lengths=LENGTHS_UM, vsb=V
         for kind in DEVICES:
             for k in range(len(lengths)):
                 for q, quantity in enumerate(QUANTITIES):
-                    name = _param(kind, k, quantity).lower()
+                    name = _param(kind, instance(k), quantity).lower()
                     if name not in raw:
                         raise TableError(f"sweep {j}: no vector {name}")
                     out[kind][q, k, j] = np.abs(raw[name]).reshape(len(vds), len(vgs))
@@ -192,10 +215,13 @@ def sweep_command() -> int:
             return 2
     try:
         deck = sweep_deck(header.resolve(), netlist.resolve())
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         log, run_dir = spice.run_files(BENCH, deck, runs_dir=Path(env["dir"]))
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.check_log(log, str(run_dir))
         raws = [read_raw(run_dir / f"sweep_{j}.raw") for j in range(len(VSB))]
         tables = table_from_raws(raws)
+        unit_tables = table_from_raws(raws, UNIT_LENGTHS_UM, instance=_unit_instance)
     except (spice.SpiceError, TableError) as exc:
         print(f"gmid: {exc}", file=sys.stderr)
         return 1
@@ -204,16 +230,24 @@ def sweep_command() -> int:
             "vdd": _float_or_none(env["vdd"]), "res": env["res"], "cap": env["cap"],
             "header": [ln for ln in header.read_text().splitlines() if ln.strip()],
             "ngspice": spice.ngspice_version()}
-    path = table_path(env["corner"])
+    unit_meta = {key: value for key, value in meta.items() if key != "width_um"}
+    unit_meta.update(widths_um=UNIT_WIDTHS_UM, units=True)
+    path, unit_path = table_path(env["corner"]), units_path(env["corner"])
     save_table(path, tables, meta)
+    save_table(unit_path, unit_tables, unit_meta, lengths=UNIT_LENGTHS_UM)
     # the raw files are ten times the table; nothing reads them again
     for raw in run_dir.glob("sweep_*.raw"):
         raw.unlink()
-    table = Table.load(path)
+    table, units = Table.load(path), load_units_file(unit_path, env["corner"])
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"points = {tables['nfet'][0].size}")
+    print(f"unit_points = {unit_tables['nfet'][0].size}")
+    print(f"ngspice_cpu_s = {cpu:.2f}")
     for kind in DEVICES:
         vth = table.lookup(kind, "vth", L=1.0, VDS=1.0, VSB=0.0, VGS=1.2)
         print(f"{kind}_vth_l1 = {vth:.6g}")
+        unit_vth = units.lookup(kind, "vth", L=2.0, VDS=1.0, VSB=0.0, VGS=1.2)
+        print(f"{kind}_unit_vth_l2 = {unit_vth:.6g}")
     return 0
 
 
@@ -247,6 +281,15 @@ class Table:
         for axis, name in zip(self.axes, ("L", "VSB", "VDS", "VGS")):
             if len(axis) < 2 or np.any(np.diff(axis) <= 0):
                 raise TableError(f"{where}: the {name} axis is not rising")
+        self.widths = {}
+        for kind in DEVICES:
+            try:
+                width = float(meta["widths_um"][kind] if "widths_um" in meta else meta["width_um"])
+            except (KeyError, TypeError, ValueError):
+                raise TableError(f"{where}: the meta gives no width of {kind}") from None
+            if not width > 0:
+                raise TableError(f"{where}: width {width:g} um of {kind}")
+            self.widths[kind] = width
         self._grids: dict[tuple[str, str], RegularGridInterpolator] = {}
         self._grid_values: dict[tuple[str, str], np.ndarray] = {}
 
@@ -267,6 +310,11 @@ class Table:
         if meta.get("format") != FORMAT:
             raise TableError(f"{path}: table format {meta.get('format')!r}, want {FORMAT}")
         return cls(arrays, meta, str(path))
+
+    def width(self, device: str) -> float:
+        """Width in um of the device whose curves the table holds; quantities other than id_w are of that device."""
+        self._device(device)
+        return self.widths[device]
 
     def _device(self, device: str) -> np.ndarray:
         if device not in self.devices:
@@ -292,7 +340,7 @@ class Table:
         if quantity == "gm_id":
             return get["gm"] / np.maximum(get["id"], TINY)
         if quantity == "id_w":
-            return get["id"] / self.meta["width_um"]
+            return get["id"] / self.widths[device]
         if quantity == "gm_gds":
             return get["gm"] / np.maximum(get["gds"], TINY)
         if quantity == "ft":
@@ -333,18 +381,18 @@ class Table:
     def _cell(self, L, VSB, VDS) -> list[tuple[tuple[int, int, int], float]]:
         """The grid points around (L, VSB, VDS), each with its weight of multilinear interpolation."""
         self._check_point(L, VSB, VDS)
-        sides = []
-        for value, axis in zip((np.log(float(L)), float(VSB), float(VDS)), (np.log(self.axes[0]),) + self.axes[1:3]):
-            k = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
-            f = (value - axis[k]) / (axis[k + 1] - axis[k])
-            sides.append(((k, 1.0 - f), (k + 1, f)))
+        sides = (linear_weights(np.log(float(L)), np.log(self.axes[0])), linear_weights(float(VSB), self.axes[1]),
+                 self._vds_weights(float(VDS)))
         cell = []
         for (i, wi) in sides[0]:
             for (j, wj) in sides[1]:
                 for (m, wm) in sides[2]:
-                    if wi * wj * wm > 0:
+                    if wi * wj * wm != 0:
                         cell.append(((i, j, m), wi * wj * wm))
         return cell
+
+    def _vds_weights(self, VDS: float) -> list[tuple[int, float]]:
+        return linear_weights(VDS, self.axes[2])
 
     def _at_gm_id(self, device: str, quantity: str | None, index: tuple[int, int, int], target: float) -> float:
         """VGS (quantity None) or a quantity at gm/ID = target on one grid curve."""
@@ -378,6 +426,18 @@ class Table:
 
     def vgs_at_current(self, device: str, *, L, VDS, VSB=0.0, id_w) -> float:
         """VGS at which the drain current per um of width takes a value."""
+        return self._by_current(device, None, L, VDS, VSB, id_w)
+
+    def at_current(self, device: str, quantity: str, *, L, VDS, VSB=0.0, id_w) -> float:
+        """A quantity at a drain current per um of width, each neighbouring grid curve read at that current.
+
+        Off the grid in VSB this is the accurate way to a device's gm, gds or capacitance at its current: at_vgs at
+        the VGS of vgs_at_current interpolates at a fixed VGS, where the current itself is a few % off.
+        """
+        return self._by_current(device, quantity, L, VDS, VSB, id_w)
+
+    def _by_current(self, device: str, quantity: str | None, L, VDS, VSB, id_w) -> float:
+        """VGS (quantity None) or a quantity at ID/W = id_w, interpolated over the grid curves around the point."""
         try:
             target = float(id_w)
         except (TypeError, ValueError):
@@ -393,8 +453,11 @@ class Table:
                 raise TableError(f"ID/W = {target:g} A/um of {device} is outside the rising curve at the grid point "
                                  f"L = {self.axes[0][i]:g}, VSB = {self.axes[1][j]:g}, VDS = {self.axes[2][m]:g} "
                                  f"of {self.where}")
-            total += w * float(np.interp(np.log(target), curve, vgs))
-        return total
+            at = float(np.interp(np.log(target), curve, vgs))
+            if quantity is not None:
+                at = float(np.interp(at, vgs, self._values(device, quantity)[i, j, m]))
+            total += w * at
+        return total if quantity is None else float(np.exp(total))
 
     def vgs_of(self, device: str, *, L, VDS, VSB=0.0, gm_id) -> float:
         """VGS at which gm/ID takes a value, on the falling side of its curve (moderate and strong inversion)."""
@@ -406,6 +469,58 @@ class Table:
         if VGS is None:
             return self._by_gm_id(device, quantity, L, VDS, VSB, gm_id)
         return self.at_vgs(device, quantity, L=L, VDS=VDS, VSB=VSB, VGS=VGS)
+
+
+class UnitTable(Table):
+    """A unit table, interpolated in VDS over four grid points (quadratic_weights) and in the rest as Table.
+
+    Just above saturation (VDS 0.2 to 0.5 V at a few uA) log gds bends too much for the 0.1 V grid, and linear
+    interpolation misses gds there by 5 %, the error that the unit devices' sinks would see.
+    """
+
+    def _vds_weights(self, VDS: float) -> list[tuple[int, float]]:
+        return quadratic_weights(VDS, self.axes[2])
+
+    def _on_cell(self, device: str, quantity: str, L, VDS, VSB, vgs) -> np.ndarray:
+        values = self._values(device, quantity)
+        return sum(w * np.interp(vgs, self.axes[3], values[i, j, m]) for (i, j, m), w in self._cell(L, VSB, VDS))
+
+    def at_vgs(self, device: str, quantity: str, *, L, VDS, VSB=0.0, VGS) -> float:
+        self._check_point(L, VSB, VDS, VGS)
+        return float(np.exp(self._on_cell(device, quantity, L, VDS, VSB, float(VGS))))
+
+    def curve(self, device: str, quantity: str, *, L, VDS, VSB=0.0) -> np.ndarray:
+        self._check_point(L, VSB, VDS)
+        return np.exp(self._on_cell(device, quantity, L, VDS, VSB, self.axes[3]))
+
+
+def linear_weights(value: float, axis: np.ndarray) -> list[tuple[int, float]]:
+    """The two grid points around value, with the weights of linear interpolation."""
+    k = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    f = (value - axis[k]) / (axis[k + 1] - axis[k])
+    return [(k, 1.0 - f), (k + 1, f)]
+
+
+def quadratic_weights(value: float, axis: np.ndarray) -> list[tuple[int, float]]:
+    """Weights of the parabolas through the points k-1, k, k+1 and k, k+1, k+2 around value, blended linearly.
+
+    The blend keeps the interpolation continuous, which one parabola through the three nearest points is not, and
+    it is exact for a quadratic. At the ends of the axis the one parabola that fits is used.
+    """
+    (k, _), (_, f) = linear_weights(value, axis)
+    parabolas = [(start, share) for start, share in ((k - 1, 1.0 - f), (k, f)) if share != 0]
+    if any(start < 0 or start + 2 >= len(axis) for start, _ in parabolas):
+        parabolas = [(start, 1.0) for start, _ in parabolas if 0 <= start and start + 2 < len(axis)]
+    if not parabolas:
+        return linear_weights(value, axis)
+    weights: dict[int, float] = {}
+    for start, share in parabolas:
+        points = axis[start:start + 3]
+        for n in range(3):
+            others = [points[o] for o in range(3) if o != n]
+            lagrange = (value - others[0]) * (value - others[1]) / ((points[n] - others[0]) * (points[n] - others[1]))
+            weights[start + n] = weights.get(start + n, 0.0) + share * lagrange
+    return sorted(weights.items())
 
 
 def falling_from(values) -> int:
@@ -439,6 +554,36 @@ def load(corner: str = "tt", *, kit: str = KIT, directory: Path | None = None) -
     return _loaded[path]
 
 
+def load_units_file(path: Path, corner: str | None = None) -> UnitTable:
+    """A unit table, checked to be of the unit widths of this module and, given one, of the corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no unit table; build it with `lizampsizer lookup build`")
+    table = UnitTable.load(path)
+    if not table.meta.get("units"):
+        raise TableError(f"{path}: not a unit table")
+    if table.widths != UNIT_WIDTHS_UM:
+        raise TableError(f"{path}: unit widths {table.widths} um, want {UNIT_WIDTHS_UM}; rebuild the tables")
+    if corner is not None and table.meta.get("corner") != corner:
+        raise TableError(f"{path}: table of corner {table.meta.get('corner')!r}, want {corner!r}")
+    return table
+
+
+def load_units(corner: str = "tt", *, kit: str = KIT, directory: Path | None = None) -> UnitTable:
+    """The unit table of a corner, read once: nfet and pfet at UNIT_WIDTHS_UM and UNIT_LENGTHS_UM.
+
+    Its quantities are those of one unit device, so gm, gds and the capacitances need no scaling, and id_w
+    divides by the unit's own width (Table.width).
+    """
+    if kit != KIT:
+        spice.kit_lib(kit)
+        raise TableError(f"kit {kit!r}: tables are built for {KIT} only")
+    path = units_path(corner, directory).resolve()
+    if path not in _loaded:
+        _loaded[path] = load_units_file(path, corner)
+    return _loaded[path]
+
+
 def lookup(device: str, quantity: str, *, L, VDS, VSB=0.0, VGS=None, gm_id=None, corner: str = "tt",
            kit: str = KIT, directory: Path | None = None) -> float:
     """A quantity of a device at L, VDS, VSB and either VGS or gm/ID."""
@@ -461,6 +606,7 @@ def build(corners=CORNERS, *, config: Path = CONFIG, jobs: int = 2, root: Path |
         runs.signoff_sim(config, BENCH, corner, folder / corner, root=root)
         path = root / "build" / "gmid" / f"{corner}.npz"
         Table.load(path)
+        load_units_file(units_path(corner, path.parent), corner)
         return path
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -470,22 +616,26 @@ def build(corners=CORNERS, *, config: Path = CONFIG, jobs: int = 2, root: Path |
 
 # second simulation of a lookup
 def direct_op(meta: dict, *, L, VDS, VSB, VGS: dict[str, float], runs_dir: Path) -> dict[str, dict[str, float]]:
-    """id and gm of each device of gmid_devices at one bias, in an ngspice op on the models the table was built on."""
+    """id, gm and gds of the devices of gmid_devices named in VGS at one bias, in an ngspice op on the models the
+    table was built on, at the widths its meta gives; a device left out of VGS has its gate at 0 V."""
     netlist = spice.build_dir().parent / "benches" / f"{CELL}.spice"
+    widths = {kind: meta["widths_um"][kind] if "widths_um" in meta else meta["width_um"] for kind in DEVICES}
+    kinds = [kind for kind in DEVICES if kind in VGS]
     deck = ["* direct op of gmid_devices", *meta["header"], f".include {netlist}",
-            f"vgn gn 0 {VGS['nfet']}", f"vdn dn 0 {VDS}", f"vbn bn 0 {-VSB}",
-            f"vgp gp 0 {-VGS['pfet']}", f"vdp dp 0 {-VDS}", f"vbp bp 0 {VSB}",
-            f"xdut dn gn 0 bn dp gp 0 bp {CELL} w={meta['width_um']} l={L}",
+            f"vgn gn 0 {VGS.get('nfet', 0.0)}", f"vdn dn 0 {VDS}", f"vbn bn 0 {-VSB}",
+            f"vgp gp 0 {-VGS.get('pfet', 0.0)}", f"vdp dp 0 {-VDS}", f"vbp bp 0 {VSB}",
+            f"xdut dn gn 0 bn dp gp 0 bp {CELL} wn={widths['nfet']} wp={widths['pfet']} l={L}",
             ".control", "op"]
     names = []
-    for kind in DEVICES:
+    for kind in kinds:
         device = f"@m.xdut.{INNER[kind]}.m{DEVICES[kind]}"
-        deck += [f"let {kind}_id = abs({device}[id])", f"let {kind}_gm = {device}[gm]"]
-        names += [f"{kind}_id", f"{kind}_gm"]
+        deck += [f"let {kind}_id = abs({device}[id])", f"let {kind}_gm = {device}[gm]",
+                 f"let {kind}_gds = {device}[gds]"]
+        names += [f"{kind}_id", f"{kind}_gm", f"{kind}_gds"]
     deck += ["print " + " ".join(names), ".endc", ".end"]
     log, run_dir = spice.run_files("gmid_op", "\n".join(deck) + "\n", runs_dir=runs_dir)
     found = spice.figures_of(log, names, f"direct op in {run_dir}")
-    return {kind: {"id": found[f"{kind}_id"], "gm": found[f"{kind}_gm"]} for kind in DEVICES}
+    return {kind: {q: found[f"{kind}_{q}"] for q in ("id", "gm", "gds")} for kind in kinds}
 
 
 def against_direct_op(table: Table, *, L, VDS, VSB, gm_id, runs_dir: Path) -> dict[str, dict[str, float]]:
@@ -498,9 +648,30 @@ def against_direct_op(table: Table, *, L, VDS, VSB, gm_id, runs_dir: Path) -> di
         if not direct_id > 0:
             raise TableError(f"direct op of {kind}: drain current {direct_id!r}")
         rows[kind] = {"vgs": vgs[kind], "gm_id": found[kind]["gm"] / direct_id,
-                      "id_w": direct_id / table.meta["width_um"],
+                      "id_w": direct_id / table.width(kind),
                       "table_id_w": table.lookup(kind, "id_w", L=L, VDS=VDS, VSB=VSB, gm_id=gm_id)}
     return rows
+
+
+def at_current_against_direct_op(table: Table, kind: str, *, L, VDS, VSB, current, runs_dir: Path) -> dict:
+    """VGS and gds of one device at a drain current, from the table (vgs_at_current, at_current) and from direct ops.
+
+    The direct ops start at the table's VGS and take one Newton step in VGS on the simulated gm/ID, so the
+    second op sits at the current within a small fraction of a percent; the direct VGS is corrected to the
+    exact current in the same way.
+    """
+    current = float(current)
+    width = table.width(kind)
+    vgs = table.vgs_at_current(kind, L=L, VDS=VDS, VSB=VSB, id_w=current / width)
+    gate = vgs
+    for _ in range(2):
+        found = direct_op(table.meta, L=L, VDS=VDS, VSB=VSB, VGS={kind: gate}, runs_dir=runs_dir)[kind]
+        if not (found["id"] > 0 and found["gm"] > 0):
+            raise TableError(f"direct op of {kind} at VGS = {gate:g} V: id {found['id']!r}, gm {found['gm']!r}")
+        gate += np.log(current / found["id"]) * found["id"] / found["gm"]
+    return {"current": current, "width_um": width, "vgs": vgs, "direct_vgs": float(gate),
+            "gds": table.at_current(kind, "gds", L=L, VDS=VDS, VSB=VSB, id_w=current / width),
+            "direct_gds": found["gds"], "direct_id": found["id"]}
 
 
 def write_subset(source: Path, out: Path, *, lengths, vsb, vds, made_by: str) -> None:
@@ -524,11 +695,27 @@ def write_subset(source: Path, out: Path, *, lengths, vsb, vds, made_by: str) ->
                         **{kind: array.astype(np.float32) for kind, array in arrays.items()})
 
 
+UNIT_FIXTURE_GRID = {"lengths": UNIT_LENGTHS_UM, "vsb": (0.0, 0.5), "vds": (0.2, 0.3, 0.4, 0.5, 1.6, 1.7)}
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m lizampsizer.gmid")
-    p.add_argument("mode", choices=["sweep"], help="sweep: the command bench that signoff sim runs")
-    p.parse_args(argv)
-    return sweep_command()
+    p.add_argument("mode", choices=["sweep", "unit-fixture"],
+                   help="sweep: the command bench that signoff sim runs; unit-fixture: cut the tests' unit table")
+    p.add_argument("--source", default="build/gmid/tt_units.npz", help="unit table to cut (unit-fixture)")
+    p.add_argument("--out", default="tests/cases/gmid/tt_units.npz", help="fixture to write (unit-fixture)")
+    args = p.parse_args(argv)
+    if args.mode == "sweep":
+        return sweep_command()
+    made_by = "python3 -m lizampsizer.gmid " + " ".join(sys.argv[1:] if argv is None else argv)
+    try:
+        load_units_file(Path(args.source))
+        write_subset(Path(args.source), Path(args.out), made_by=made_by, **UNIT_FIXTURE_GRID)
+    except TableError as exc:
+        print(f"gmid: {exc}", file=sys.stderr)
+        return 1
+    print(args.out)
+    return 0
 
 
 if __name__ == "__main__":

@@ -27,7 +27,18 @@ HOLD_TOLERANCE_V = 0.1
 ZERO_WINDOW = 3.0
 AC_START_HZ = 1e-3
 AC_STOP_HZ = 1e9
-AC_POINTS_PER_DECADE = 20
+AC_POINTS_PER_DECADE = 50
+BIAS_NETS = ("vbn", "vbp", "vcn", "vcp")
+
+# rational fit of H around the crossing
+FIT_ORDERS = ((1, 1), (1, 2), (2, 2), (2, 3), (3, 3), (3, 4))
+FIT_RESIDUAL = 1e-4
+FIT_ITERATIONS = 20
+FIT_MIN_POINTS = 12
+# a fitted zero with a fitted pole this close (relative) is a doublet, not the zero of interest
+DOUBLET_SPREAD = 0.1
+# a .pz zero must lie this close (relative) to the fitted zero, and only one may
+ZERO_AGREEMENT = 0.01
 # |A| may fall by this much over the first decade of the sweep, so that its first point reads the DC gain
 DC_FLATNESS = 0.01
 RNET_DRIVE_V = 0.1
@@ -41,7 +52,7 @@ class PredictError(spice.SpiceError):
 
 @dataclass(frozen=True)
 class AddModel:
-    """A(s) = a0 (1 - s/z) / ((1 + s/p1)(1 + s/p2)), magnitudes in rad/s."""
+    """A(s) = a0 (1 - s/z) / ((1 + s/p1)(1 + s/p2)) in rad/s; z < 0 is a left-half-plane zero."""
     a0: float
     p1: float
     p2: float
@@ -62,7 +73,11 @@ def addamp_model(sizes: dict, corner: str, where: str) -> AddModel:
         if key not in node:
             raise PredictError(f"{where}: {name} is missing")
         value = node[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PredictError(f"{where}: {name} = {value!r} is not a number")
+        if key == "z_rad_s" and value == 0:
+            raise PredictError(f"{where}: {name} = {value!r} is zero; a left-half-plane zero is given negative")
+        if key != "z_rad_s" and value <= 0:
             raise PredictError(f"{where}: {name} = {value!r} is not a positive number")
         values.append(float(value))
     return AddModel(*values)
@@ -100,9 +115,12 @@ def smallest_root(roots) -> complex:
 
 
 def predicted_zero(model: AddModel, r1: float, r2: float) -> complex:
-    """zA: the smaller root of R1 A(s) + R2 = 0 for the two-pole model with its right-half-plane zero."""
-    roots = paper.zeros_two_pole_rhp(R1=r1, R2=r2, A0=model.a0, p1=model.p1, p2=model.p2, zC=model.z)
-    return smallest_root(roots)
+    """zA: the smaller root of R1 A(s) + R2 = 0 for the two-pole model, its zero in either half-plane."""
+    # R2 (1 + s/p1)(1 + s/p2) + R1 a0 (1 - s/z) = 0
+    coefficients = [r2 / (model.p1 * model.p2),
+                    r2 / model.p1 + r2 / model.p2 - r1 * model.a0 / model.z,
+                    r2 + r1 * model.a0]
+    return smallest_root(np.roots(coefficients))
 
 
 def zero_eq9(model: AddModel, r1: float, r2: float) -> float:
@@ -193,23 +211,89 @@ def crossing(w: np.ndarray, magnitude: np.ndarray, level: float, where: str) -> 
     return float(w[k - 1] * (w[k] / w[k - 1]) ** fraction)
 
 
-def select_zero(zeros, w_cross: float, where: str, window: float = ZERO_WINDOW) -> tuple[complex, complex | None]:
-    """The zero nearest the crossing in log magnitude, among real negative zeros and complex pairs, and the next
-    nearest when it also lies within the window."""
-    candidates = [complex(z) for z in zeros if (z.imag == 0 and z.real < 0) or z.imag > 0]
-    if not candidates:
-        raise PredictError(f"{where}: no real negative zero and no complex pair")
-    distance = [abs(math.log(abs(z) / w_cross)) for z in candidates]
+def rational_fit(w: np.ndarray, response: np.ndarray, numerator_order: int,
+                 denominator_order: int) -> tuple[np.ndarray, np.ndarray, float]:
+    """Zeros, poles and largest relative error of N(s)/D(s) fitted to the response on s = jw by Sanathanan-Koerner
+    iteration, with s scaled to the geometric centre of w."""
+    scale = math.sqrt(w[0] * w[-1])
+    s = 1j * w / scale
+    weight = 1 / np.abs(response)
+    for _ in range(FIT_ITERATIONS):
+        # N(s) - response D(s) = 0 with D(0) = 1, each row weighted by 1/|response D_previous|
+        columns = [s ** k for k in range(numerator_order + 1)]
+        columns += [-response * s ** k for k in range(1, denominator_order + 1)]
+        matrix = np.array(columns).T * weight[:, None]
+        target = response * weight
+        solution = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)[0]
+        numerator = solution[:numerator_order + 1]
+        denominator = np.concatenate([[1.0], solution[numerator_order + 1:]])
+        weight = 1 / np.abs(response * np.polyval(denominator[::-1], s))
+    fitted = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+    error = float(np.max(np.abs(fitted / response - 1)))
+    return np.roots(numerator[::-1]) * scale, np.roots(denominator[::-1]) * scale, error
+
+
+def upper(roots) -> np.ndarray:
+    """Real roots and the upper member of each complex pair."""
+    roots = np.asarray(roots, dtype=complex)
+    return roots[roots.imag >= 0]
+
+
+@dataclass(frozen=True)
+class FittedZero:
+    zero: complex
+    numerator_order: int
+    denominator_order: int
+    error: float
+
+
+def fitted_zero(w: np.ndarray, transfer: np.ndarray, w_cross: float, where: str,
+                window: float = ZERO_WINDOW) -> FittedZero:
+    """The zero of H near the crossing from the ac sweep: the lowest-order rational fit within FIT_RESIDUAL over
+    the window about the crossing, and of its zeros outside doublets the one nearest the crossing."""
+    inside = (w >= w_cross / window) & (w <= w_cross * window)
+    if np.count_nonzero(inside) < FIT_MIN_POINTS:
+        raise PredictError(f"{where}: {np.count_nonzero(inside)} ac points within a factor {window:g} of the "
+                           f"crossing, want {FIT_MIN_POINTS}")
+    errors = []
+    for orders in FIT_ORDERS:
+        zeros, poles, error = rational_fit(w[inside], transfer[inside], *orders)
+        errors.append(f"{orders[0]}/{orders[1]}: {error:.2g}")
+        if error <= FIT_RESIDUAL:
+            break
+    else:
+        raise PredictError(f"{where}: no rational fit of H within {FIT_RESIDUAL:g} about the crossing at "
+                           f"{w_cross:.4g} rad/s ({', '.join(errors)})")
+    single = [complex(z) for z in upper(zeros)
+              if not np.any(np.abs(poles - z) <= DOUBLET_SPREAD * abs(z))]
+    near = [z for z in single if abs(math.log(abs(z) / w_cross)) <= math.log(window)]
+    if not near:
+        raise PredictError(f"{where}: the fit of order {orders[0]}/{orders[1]} has no zero outside a doublet within "
+                           f"a factor {window:g} of the crossing at {w_cross:.4g} rad/s (zeros {zeros}, poles {poles})")
+    zero = min(near, key=lambda z: abs(math.log(abs(z) / w_cross)))
+    return FittedZero(zero, *orders, error)
+
+
+def select_zero(zeros, fitted: complex, where: str,
+                agreement: float = ZERO_AGREEMENT) -> tuple[complex, complex | None]:
+    """The one .pz zero within the agreement of the zero fitted to the ac sweep, and the .pz zero next nearest to
+    it. pz prints spurious roots beside the true ones, so two zeros within the agreement leave the choice open and
+    fail."""
+    candidates = upper(zeros)
+    if not candidates.size:
+        raise PredictError(f"{where}: pz gave no zeros")
+    distance = np.abs(candidates - fitted) / abs(fitted)
     order = np.argsort(distance, kind="stable")
-    best = candidates[order[0]]
-    if distance[order[0]] > math.log(window):
-        raise PredictError(f"{where}: no zero within a factor {window:g} of the crossing at {w_cross:.4g} rad/s "
-                           f"(nearest {best:.4g})")
-    # pz reports a root it keeps landing on as a repeat, the signature of its complex guesses (imaginary 1e8)
-    if candidates.count(best) > 1:
-        raise PredictError(f"{where}: the zero nearest the crossing, {best:.6g}, is repeated")
-    runner_up = candidates[order[1]] if len(order) > 1 and distance[order[1]] <= math.log(window) else None
-    return best, runner_up
+    agreeing = candidates[distance <= agreement]
+    if not agreeing.size:
+        raise PredictError(f"{where}: no pz zero within {agreement:.0%} of {fitted:.6g} rad/s, the zero fitted to "
+                           f"the ac sweep (nearest {complex(candidates[order[0]]):.6g})")
+    if agreeing.size > 1:
+        raise PredictError(f"{where}: {agreeing.size} pz zeros within {agreement:.0%} of {fitted:.6g} rad/s, the zero "
+                           f"fitted to the ac sweep ({', '.join(f'{complex(z):.6g}' for z in agreeing)})")
+    runner_up = complex(candidates[order[1]]) if len(order) > 1 else None
+    return complex(candidates[order[0]]), runner_up
 
 
 def dc_gain(w: np.ndarray, response: np.ndarray, where: str) -> float:
@@ -277,12 +361,13 @@ def comparison_lines(c: Comparison, unit: str = "") -> list[str]:
 
 FIG1 = """Vdd vdd 0 {{vdd}}
 Vref ref 0 {{vdd/2}}
-xbias vdd 0 vbn vbp vcn vcp vbn_main vbp_main vcn_main vcp_main vbn_out vbp_out scamp_bias
 xadd vdd 0 inp inn v0 ref vbn vbp vcn vcp scamp_add
 Vinp inp 0 dc {{vdd/2}} ac 1
 R1 inp x {r1:.10g}
 R2 x v0 {r2:.10g}
 """
+BIAS = "xbias vdd 0 vbn vbp vcn vcp vbn_main vbp_main vcn_main vcp_main vbn_out vbp_out scamp_bias\n"
+SERVO_FIGURES = ("v0_servo", "inn_servo", *(f"{net}_servo" for net in BIAS_NETS))
 
 
 def _deck(title: str, header: Path, netlist: Path, body: str, control: str) -> str:
@@ -291,22 +376,27 @@ def _deck(title: str, header: Path, netlist: Path, body: str, control: str) -> s
 
 
 def servo_deck(header: Path, netlist: Path, r1: float, r2: float) -> str:
-    body = FIG1.format(r1=r1, r2=r2) + "Lservo v0 inn 1e9\nCservo inn 0 1\n"
-    control = "op\nlet v0_servo = v(v0)\nlet inn_servo = v(inn)\nprint v0_servo inn_servo > op.txt\n"
+    body = BIAS + FIG1.format(r1=r1, r2=r2) + "Lservo v0 inn 1e9\nCservo inn 0 1\n"
+    lets = "".join(f"let {net}_servo = v({net})\n" for net in ("v0", "inn", *BIAS_NETS))
+    control = f"op\n{lets}print {' '.join(SERVO_FIGURES)} > op.txt\n"
     return _deck("predict: Fig. 1 operating point, V0 servoed to INN", header, netlist, body, control)
 
 
-def held_deck(header: Path, netlist: Path, r1: float, r2: float, inn_v: float) -> str:
+def held_deck(header: Path, netlist: Path, r1: float, r2: float, servo: dict[str, float]) -> str:
     # ngspice's pz loses itself with the 1e9 H servo in the circuit, so the servo only sets the operating point and
     # INN is held here at the voltage it found. The results go to files because ngspice's notes on stderr
     # can land in the middle of a printed line.
-    body = FIG1.format(r1=r1, r2=r2) + f"Vinn inn 0 dc {inn_v:.12e}\n"
+    # The bias lines are held as well and scamp_bias is left out, because pz gives up on the whole netlist at ss.
+    # The lines drive gates only and carry no signal current, so a DC source changes only their Cgd coupling,
+    # which scamp_bias's low output impedance nearly shorts anyway.
+    body = FIG1.format(r1=r1, r2=r2) + f"Vinn inn 0 dc {servo['inn_servo']:.12e}\n"
+    body += "".join(f"V{net} {net} 0 dc {servo[f'{net}_servo']:.12e}\n" for net in BIAS_NETS)
     control = ("op\nlet v0_held = v(v0)\nprint v0_held > op.txt\n"
                "pz inp 0 x 0 vol zer\nprint all > pz.txt\n"
                f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}\n"
                "set wr_singlescale\nset wr_vecnames\nwrdata ac.txt v(v0) v(x)\n")
-    return _deck("predict: Fig. 1 with INN held, zeros from INP to X and the ac sweep", header, netlist, body,
-                 control)
+    return _deck("predict: Fig. 1 with INN and the bias lines held, zeros from INP to X and the ac sweep", header,
+                 netlist, body, control)
 
 
 def rnet_deck(header: Path, netlist: Path) -> str:
@@ -345,16 +435,17 @@ def fig1_ratio(tag: str, ratio: float, model: AddModel, network: Network, header
     r1, r2 = split(network.total_ohm, ratio)
 
     folder, where = simulate(f"servo_{tag}", servo_deck(header, netlist, r1, r2), run_dir, temp_c)
-    servo = op_values(folder, ("v0_servo", "inn_servo"), where)
+    servo = op_values(folder, SERVO_FIGURES, where)
 
-    folder, where = simulate(f"held_{tag}", held_deck(header, netlist, r1, r2, servo["inn_servo"]), run_dir, temp_c)
+    folder, where = simulate(f"held_{tag}", held_deck(header, netlist, r1, r2, servo), run_dir, temp_c)
     held = op_values(folder, ("v0_held",), where)
     check_hold(servo["v0_servo"], held["v0_held"], where)
     zeros = pz_zeros(_result(folder, "pz.txt", where), f"{where}, pz.txt")
     sweep = read_sweep(_result(folder, "ac.txt", where), f"{where}, ac.txt")
 
     w_cross = crossing(sweep.w, np.abs(sweep.gain), r2 / r1, where)
-    zero, runner_up = select_zero(zeros, w_cross, where)
+    fit = fitted_zero(sweep.w, sweep.transfer, w_cross, where)
+    zero, runner_up = select_zero(zeros, fit.zero, where)
     compared = [
         Comparison(f"zero_{tag}", "zero", predicted_zero(model, r1, r2), zero),
         Comparison(f"a0_{tag}", "gain", model.a0, dc_gain(sweep.w, sweep.gain, where)),
@@ -364,6 +455,10 @@ def fig1_ratio(tag: str, ratio: float, model: AddModel, network: Network, header
              f"v0_{tag}_servo_v = {servo['v0_servo']:.10g}", f"v0_{tag}_held_v = {held['v0_held']:.10g}",
              f"zero_{tag}_crossing_rad_s = {w_cross:.10g}",
              *comparison_lines(compared[0], "_rad_s"),
+             *value_lines(f"zero_{tag}_ac_fit_rad_s", fit.zero),
+             f"zero_{tag}_ac_fit_numerator_order = {fit.numerator_order}",
+             f"zero_{tag}_ac_fit_denominator_order = {fit.denominator_order}",
+             f"zero_{tag}_ac_fit_err_pct = {fit.error * 100:.4g}",
              *(value_lines(f"zero_{tag}_next_sim_rad_s", runner_up) if runner_up is not None else []),
              f"zero_{tag}_eq9_rad_s = {zero_eq9(model, r1, r2):.10g}",
              *comparison_lines(compared[1]), *comparison_lines(compared[2])]

@@ -170,6 +170,17 @@ def test_real_netlist_passes(fresh_netlist, sizes):
             f"from {cc['top']} to {cc['bottom']}") in proc.stdout
 
 
+def test_new_nets_drawn(fresh_netlist, sizes):
+    """The n pair sits on NTAIL, and MRZ and CC share CT."""
+    text = fresh_netlist.read_text()
+    for name in ("MN1", "MN2", "MRZ"):
+        assert f"\nX{name} {expected(sizes, name)} " in text
+    cc = sizes["capacitors"]["CC"]
+    for unit in units(sizes, "CC"):
+        assert f"\n{unit} {cc['top']} {cc['bottom']} " in text
+    assert sizes["devices"]["MRZ"]["terminals"]["d"] == cc["top"] == "CT"
+
+
 def test_every_unit_drawn_once(fresh_netlist, sizes):
     names = [line.split()[0] for line in fresh_netlist.read_text().splitlines() if line.startswith("X")]
     want = [unit for name in [*sizes["devices"], *sizes["capacitors"]] for unit in units(sizes, name)]
@@ -188,7 +199,7 @@ def test_internal_nets_named(fresh_netlist, sizes):
             for net in line.split()[1:5]}
     named = {net for entry in sizes["devices"].values() for net in entry["terminals"].values()}
     assert named - set(sizes["ports"]) <= nets
-    assert {"PTAIL", "NTAIL", "SWD", "FBL", "FBR", "FTL", "FTR", "MIR", "OUT1"} <= nets
+    assert {"PTAIL", "NTAIL", "SWD", "FBL", "FBR", "FTL", "FTR", "MIR", "OUT1", "CT"} <= nets
 
 
 # The schematic reads sizes and counts at netlisting, so a regenerated sizes file needs no redrawing.
@@ -201,6 +212,7 @@ def test_schematic_follows_sizes_file(tmp_path, sizes):
         d["devices"]["MN1"]["nf"] += 1
         d["capacitors"]["CC"]["count"] -= 1
         d["capacitors"]["CC"]["w_um"] -= 2.5
+        d["devices"]["MRZ"]["l_um"] += 1.0
 
     copy = copied_design(tmp_path, resized)
     built = netlist(tmp_path, tmp_path / "out")
@@ -211,12 +223,22 @@ def test_schematic_follows_sizes_file(tmp_path, sizes):
         assert sorted(units(data, name)) == sorted(n for n in names if re.fullmatch(rf"X{name}(_[0-9]+)?", n))
     entry = data["devices"]["MN1"]
     assert f"W={entry['w_um'] * entry['nf']:.10g} nf={entry['nf']} " in text
+    mrz = data["devices"]["MRZ"]
+    assert f"\nXMRZ {expected(data, 'MRZ')} {mrz['device']} L={mrz['l_um']} " in text
     assert_passes(run_check(copy, built))
     m2 = sizes["devices"]["M2"]["count"]
     assert_fails(run_check(SIZES, built), f"XM2_{m2}: missing from the netlist",
                  f"M2: {m2 - 2} units in the netlist, count={m2} in the sizes file",
                  f"XML_{sizes['devices']['ML']['count'] + 1}: no device of the sizes file, ML has count=",
-                 "XMB1: no device of the sizes file, MB1 has count=", "XMN1: W=", "XMN1: nf=", "XCC_1: W=")
+                 "XMB1: no device of the sizes file, MB1 has count=", "XMN1: W=", "XMN1: nf=", "XCC_1: W=", "XMRZ: L=")
+
+
+def test_length_absent_stops_netlist(tmp_path):
+    """Without devices.MRZ.l_um the tcleval of L fails, and both checks name MRZ."""
+    copy = copied_design(tmp_path, lambda d: d["devices"]["MRZ"].pop("l_um"))
+    built = netlist(tmp_path, tmp_path / "out")
+    assert_fails(run_check(copy, built), "MRZ: no l_um in devices.MRZ of the sizes file")
+    assert_fails(run_check(SIZES, built), "XMRZ: L=")
 
 
 def test_count_not_whole_stops_netlist(tmp_path):
@@ -295,6 +317,21 @@ FAULTS = {
     "capacitor_l_wrong": (lambda t, s: scale_param(t, units(s, "CC")[0], "L", 0.99),
                           lambda s: f"L of {units(s, 'CC')[0]} 1 % short",
                           lambda s: [f"{units(s, 'CC')[0]}: L=", "sizes file says capacitors.CC.l_um="]),
+    "input_body_on_vss": (lambda t, s: set_nodes(t, "XMN1", nodes_of(t, "XMN1", 3) + ["VSS"]),
+                          lambda s: "the body of XMN1 back on VSS",
+                          lambda s: [f"XMN1: terminals {expected(s, 'MN1').rsplit(' ', 1)[0]} VSS, ",
+                                     f"expected {expected(s, 'MN1')} of MN1"]),
+    "nulling_missing": (lambda t, s: drop_card(t, "XMRZ"), lambda s: "XMRZ deleted",
+                        lambda s: ["XMRZ: missing from the netlist", "MRZ: 0 units in the netlist, count=1"]),
+    "nulling_body_on_vdd": (lambda t, s: set_nodes(t, "XMRZ", nodes_of(t, "XMRZ", 3) + ["VDD"]),
+                            lambda s: "the body of XMRZ on VDD",
+                            lambda s: [f"XMRZ: terminals {expected(s, 'MRZ').rsplit(' ', 1)[0]} VDD, ",
+                                       f"expected {expected(s, 'MRZ')} of MRZ"]),
+    "nulling_gate_off_vss": (lambda t, s: set_nodes(t, "XMRZ", nodes_of(t, "XMRZ", 1) + ["VDD"]),
+                             lambda s: "the gate of XMRZ on VDD",
+                             lambda s: ["XMRZ: terminals ", f"expected {expected(s, 'MRZ')} of MRZ"]),
+    "nulling_w_wrong": (lambda t, s: scale_param(t, "XMRZ", "W", 1.2), lambda s: "W of XMRZ 20 % wide",
+                        lambda s: ["XMRZ: W=", "sizes file says w_um * nf ="]),
     "ports_out_of_order": (lambda t, s: t.replace(" INP INN ", " INN INP ", 1), lambda s: "INP and INN swapped on "
                            "the .subckt card", lambda s: ["scamp_add: ports VDD VSS INN INP "]),
     "truncated_no_ends": (lambda t, s: t[: len(t) // 2], lambda s: "the text cut in half (no .ends)",
@@ -337,13 +374,26 @@ SIZES_FAULTS = {
                   ["XMN2: W=", "sizes file says w_um * nf ="]),
     "terminal_changed": (lambda d: d["devices"]["MMO"]["terminals"].update(g="SWD_X"),
                          ["XMMO: terminals ", "SWD_X"]),
-    "capacitor_plates_swapped": (lambda d: d["capacitors"]["CC"].update(top="V0", bottom="OUT1"),
-                                 ["terminals OUT1 V0, expected V0 OUT1"]),
+    "capacitor_plates_swapped": (lambda d: d["capacitors"]["CC"].update(top="V0", bottom="CT"),
+                                 ["terminals CT V0, expected V0 CT"]),
     "device_removed": (lambda d: d["devices"].pop("MMO"), ["XMMO: no device of the sizes file"]),
     "device_added": (lambda d: d["devices"].update(MX=dict(d["devices"]["MMO"])), ["XMX: missing from the netlist"]),
     "ports_out_of_order": (lambda d: d.update(ports=[d["ports"][1], d["ports"][0], *d["ports"][2:]]),
                            ["scamp_add: ports VDD VSS ", "sizes file says VSS VDD "]),
     "no_devices": (lambda d: d.pop("devices"), ["no check for cell scamp_add"]),
+    "capacitors_no_table": (lambda d: d.update(capacitors=["CC"]),
+                            ["capacitors: capacitors in the sizes file is no table"]),
+    "nulling_w_changed": (lambda d: d["devices"]["MRZ"].update(w_um=d["devices"]["MRZ"]["w_um"] * 1.2),
+                          ["XMRZ: W=", "sizes file says w_um * nf ="]),
+    "nulling_body_on_vdd": (lambda d: d["devices"]["MRZ"]["terminals"].update(b="VDD"),
+                            ["XMRZ: terminals CT VSS OUT1 OUT1, expected CT VSS OUT1 VDD of MRZ"]),
+    "nulling_removed": (lambda d: d["devices"].pop("MRZ"), ["XMRZ: no device of the sizes file"]),
+    "resistors_section": (lambda d: d.update(resistors={"RZ": {
+                              "device": "sky130_fd_pr__res_xhigh_po_1p41", "w_um": 1.41, "l_um": 3.41,
+                              "a": "OUT1", "b": "CT", "body": "VSS"}}),
+                          ["resistors: a section of the sizes file that the check does not read"]),
+    "resistors_section_empty": (lambda d: d.update(resistors={}),
+                                ["resistors: a section of the sizes file that the check does not read"]),
 }
 
 

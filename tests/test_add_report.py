@@ -125,7 +125,7 @@ def miller_capacitance(netlist: str) -> float:
         m = re.match(r"^(XCC\S*)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", line, flags=re.IGNORECASE)
         if not m:
             continue
-        assert {m.group(2).upper(), m.group(3).upper()} == {"OUT1", "V0"}, line
+        assert {m.group(2).upper(), m.group(3).upper()} == {"CT", "V0"}, line
         params = {k.lower(): float(v) for k, v in re.findall(r"(\w+)=(\S+)", m.group(4))}
         total += params.get("m", 1.0) * mim_capacitance(params["w"], params["l"], coefficients)
     assert total > 0, "no CC in the netlist"

@@ -78,7 +78,10 @@ def test_sizes_file_devices(sizes):
                                                                            dev["MP1"]["l_um"])
         assert dev[name]["terminals"]["s"] == dev[name]["terminals"]["b"] == "PTAIL"
     assert dev["MSW"]["terminals"]["g"] == "REF"
-    assert dev["MN1"]["terminals"]["b"] == "VSS"
+    assert dev["MN1"]["terminals"]["b"] == dev["MN1"]["terminals"]["s"] == "NTAIL"
+    assert sizes["capacitors"]["CC"]["top"] == dev["MRZ"]["terminals"]["d"] == "CT"
+    assert dev["MRZ"]["terminals"]["s"] == dev["MRZ"]["terminals"]["b"] == "OUT1"
+    assert dev["MRZ"]["terminals"]["g"] == "VSS"
     assert dev["M2"]["count"] == dev["ML"]["count"]
 
 
@@ -99,6 +102,22 @@ def test_gbw_against_hand(sizes):
     # GBW = gm1 / (2 pi Cc) from the printed gm1 and Cc
     for p in sizes["predicted"].values():
         assert p["gbw_hz"] == pytest.approx(p["gm1_us"] * 1e-6 / (2 * math.pi * p["cc_pf"] * 1e-12), rel=1e-3)
+
+
+def test_miller_zero_against_hand(sizes):
+    # z = 1 / (CC (1/gm2 - Rz)), left half-plane (negative) when Rz exceeds 1/gm2; CC's share of Cgd is left out
+    for p in sizes["predicted"].values():
+        gm2, cc, rz = p["gm2_us"] * 1e-6, p["cc_pf"] * 1e-12, p["rz_ohm"]
+        z = 1 / (cc * (1 / gm2 - rz))
+        assert p["z_over_gbw"] == pytest.approx(z / (2 * math.pi * p["gbw_hz"]), rel=0.02)
+        assert (p["z_over_gbw"] < 0) == (rz * gm2 > 1)
+
+
+def test_nulling_pfet_against_hand(sizes):
+    # a tenth above 1/gm2 at tt, from the printed gm2 and the pfet's resistance
+    tt = sizes["predicted"]["tt"]
+    assert tt["rz_ohm"] * tt["gm2_us"] * 1e-6 == pytest.approx(add.NULLING_GM2, rel=0.01)
+    assert sizes["choices"]["nulling_tt_ohm"] == pytest.approx(tt["rz_ohm"], rel=0.01)
 
 
 # bad input names the value

@@ -310,6 +310,8 @@ def check_cmiller(sizes, body):
 DEVICE_KEYS = ("device", "w_um", "l_um", "nf", "count", "terminals")
 CAPACITOR_KEYS = ("device", "w_um", "l_um", "count", "top", "bottom")
 TERMINAL_KEYS = ("d", "g", "s", "b")
+# A section beyond these fails the check, so that a group of devices it does not read never passes unchecked.
+LISTED_SECTIONS = ("generated", "cell", "kit", "ports", "devices", "capacitors", "choices", "handover", "predicted")
 
 
 def whole(value):
@@ -356,10 +358,15 @@ def entry_problems(group, name, entry, keys):
 
 def check_listed(sizes, body):
     """Each unit of each device and capacitor of the sizes file, as count instances on the terminals it lists."""
-    errors = []
+    errors = [f"{key}: a section of the sizes file that the check does not read, a listed cell carries only "
+              f"{', '.join(LISTED_SECTIONS)}" for key in sizes if key not in LISTED_SECTIONS]
     want, entries, unchecked = {}, {}, []
     for group, keys in (("devices", DEVICE_KEYS), ("capacitors", CAPACITOR_KEYS)):
-        for name, entry in sizes.get(group, {}).items():
+        section = sizes.get(group, {})
+        if not isinstance(section, dict):
+            errors.append(f"{group}: {group} in the sizes file is no table")
+            continue
+        for name, entry in section.items():
             problems = entry_problems(group, name, entry, keys)
             if problems:
                 errors += problems

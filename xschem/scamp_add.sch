@@ -8,6 +8,7 @@ T {scamp_add: AddAmp, p and n input pairs, REF switch, folded cascode and Miller
 T {Every W, L, nf and count comes from design/scamp_add.sizes.json (xschem/sizes.tcl), where a transistor's W
 is the finger width times nf. A device or capacitor of count N is drawn once, and its name lists the units
 NAME_1 to NAME_N (sizes_instances), so xschem writes one card per unit and the netlist follows the count.
+The nulling device MRZ is a pfet in triode, its gate on VSS and its well on OUT1.
 xschem/check_devices.py fails the netlist when a unit, a terminal or a size differs from the sizes file.} -400 -600 0 0 0.3 0.3 {}
 T {ports} -400 -340 0 0 0.4 0.4 {}
 C {iopin.sym} -380 -300 0 0 {name=p1 lab=VDD sim_pinnumber=1}
@@ -20,7 +21,7 @@ C {ipin.sym} -380 -60 0 0 {name=p7 lab=VBN sim_pinnumber=7}
 C {ipin.sym} -380 -20 0 0 {name=p8 lab=VBP sim_pinnumber=8}
 C {ipin.sym} -380 20 0 0 {name=p9 lab=VCN sim_pinnumber=9}
 C {ipin.sym} -380 60 0 0 {name=p10 lab=VCP sim_pinnumber=10}
-T {input pairs on PTAIL bodies, REF switch and n tail mirror} 20 -460 0 0 0.4 0.4 {}
+T {input pairs on their own tails as bodies, REF switch and n tail mirror} 20 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -340 0 0 {name="tcleval([sizes_instances scamp_add devices MT])"
 L="tcleval([sizes_get scamp_add devices MT l_um])"
 W="tcleval([sizes_width scamp_add MT])"
@@ -165,8 +166,8 @@ spiceprefix=X
 }
 N 680 -200 650 -200 {lab=INP}
 C {lab_pin.sym} 650 -200 0 0 {name=l18 sig_type=std_logic lab=INP}
-N 720 -200 750 -200 {lab=VSS}
-C {lab_pin.sym} 750 -200 0 1 {name=l19 sig_type=std_logic lab=VSS}
+N 720 -200 750 -200 {lab=NTAIL}
+C {lab_pin.sym} 750 -200 0 1 {name=l19 sig_type=std_logic lab=NTAIL}
 N 720 -230 720 -260 {lab=FTR}
 C {lab_pin.sym} 720 -260 3 0 {name=l20 sig_type=std_logic lab=FTR}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -200 0 0 {name="tcleval([sizes_instances scamp_add devices MN2])"
@@ -185,8 +186,8 @@ spiceprefix=X
 }
 N 880 -200 850 -200 {lab=INN}
 C {lab_pin.sym} 850 -200 0 0 {name=l21 sig_type=std_logic lab=INN}
-N 920 -200 950 -200 {lab=VSS}
-C {lab_pin.sym} 950 -200 0 1 {name=l22 sig_type=std_logic lab=VSS}
+N 920 -200 950 -200 {lab=NTAIL}
+C {lab_pin.sym} 950 -200 0 1 {name=l22 sig_type=std_logic lab=NTAIL}
 N 920 -230 920 -260 {lab=FTL}
 C {lab_pin.sym} 920 -260 3 0 {name=l23 sig_type=std_logic lab=FTL}
 N 720 -170 720 -130 {lab=NTAIL}
@@ -261,10 +262,10 @@ N 1240 -180 1380 -180 {lab=VCP}
 N 1380 -180 1460 -180 {lab=VCP}
 N 1380 -180 1380 -200 {lab=VCP}
 C {lab_pin.sym} 1380 -200 3 0 {name=l27 sig_type=std_logic lab=VCP}
-N 1200 -180 1170 -180 {lab=VDD}
-C {lab_pin.sym} 1170 -180 0 0 {name=l28 sig_type=std_logic lab=VDD}
-N 1500 -180 1530 -180 {lab=VDD}
-C {lab_pin.sym} 1530 -180 0 1 {name=l29 sig_type=std_logic lab=VDD}
+N 1200 -180 1170 -180 {lab=FTL}
+C {lab_pin.sym} 1170 -180 0 0 {name=l28 sig_type=std_logic lab=FTL}
+N 1500 -180 1530 -180 {lab=FTR}
+C {lab_pin.sym} 1530 -180 0 1 {name=l29 sig_type=std_logic lab=FTR}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -60 0 1 {name="tcleval([sizes_instances scamp_add devices MNC1])"
 L="tcleval([sizes_get scamp_add devices MNC1 l_um])"
 W="tcleval([sizes_width scamp_add MNC1])"
@@ -372,7 +373,7 @@ N 1300 -120 1300 -300 {lab=MIR}
 C {lab_wire.sym} 1270 -120 0 0 {name=l42 lab=MIR}
 N 1500 -120 1760 -120 {lab=OUT1}
 C {lab_wire.sym} 1620 -120 0 0 {name=l43 lab=OUT1}
-T {second stage, CC from OUT1 to V0} 1740 -460 0 0 0.4 0.4 {}
+T {second stage, MRZ and CC in series from OUT1 to V0} 1740 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -240 0 0 {name="tcleval([sizes_instances scamp_add devices M2])"
 L="tcleval([sizes_get scamp_add devices M2 l_um])"
 W="tcleval([sizes_width scamp_add M2])"
@@ -413,18 +414,38 @@ N 1880 -60 1850 -60 {lab=VBN}
 C {lab_pin.sym} 1850 -60 0 0 {name=l48 sig_type=std_logic lab=VBN}
 N 1760 -120 1760 -240 {lab=OUT1}
 N 1760 -240 1880 -240 {lab=OUT1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -60 0 0 {name="tcleval([sizes_instances scamp_add capacitors CC])"
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1740 -60 0 0 {name="tcleval([sizes_instances scamp_add devices MRZ])"
+L="tcleval([sizes_get scamp_add devices MRZ l_um])"
+W="tcleval([sizes_width scamp_add MRZ])"
+nf="tcleval([sizes_get scamp_add devices MRZ nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1760 -120 1760 -90 {lab=OUT1}
+N 1760 -60 1790 -60 {lab=OUT1}
+C {lab_pin.sym} 1790 -60 0 1 {name=l51 sig_type=std_logic lab=OUT1}
+N 1720 -60 1700 -60 {lab=VSS}
+C {lab_pin.sym} 1700 -60 0 0 {name=l94 sig_type=std_logic lab=VSS}
+N 1760 -30 1760 30 {lab=CT}
+C {lab_wire.sym} 1760 0 0 0 {name=l52 lab=CT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 60 0 0 {name="tcleval([sizes_instances scamp_add capacitors CC])"
 W="tcleval([sizes_get scamp_add capacitors CC w_um])"
 L="tcleval([sizes_get scamp_add capacitors CC l_um])"
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-N 1760 -120 1760 -90 {lab=OUT1}
 N 1920 -210 1920 -150 {lab=V0}
 N 1920 -150 1920 -90 {lab=V0}
 N 1920 -150 2040 -150 {lab=V0}
 C {lab_pin.sym} 2040 -150 0 1 {name=l49 sig_type=std_logic lab=V0}
-N 1760 -30 1760 20 {lab=V0}
-N 1760 20 1840 20 {lab=V0}
-C {lab_pin.sym} 1840 20 0 1 {name=l50 sig_type=std_logic lab=V0}
+N 1760 90 1760 120 {lab=V0}
+N 1760 120 1840 120 {lab=V0}
+C {lab_pin.sym} 1840 120 0 1 {name=l50 sig_type=std_logic lab=V0}

@@ -50,11 +50,17 @@ FOLD_UNITS = 3
 MIRROR_L_UM = 4.0
 MIRROR_W_UM = 4.0
 MIM_UNIT_UM = 30.0
-# The input devices' gate capacitance feeds the signal past their gm into the tail and the fold. Open-loop runs of
-# this topology put the resulting lag at about that of a pole at 2.7 gm/Cgg of one input device at mid-rail, so
-# fT at the tail's half is held at FT_RATIO GBW_A, which keeps that lag below a pole at 8 GBW_A at every corner.
-FT_RATIO = 12.0
-INPUT_LAG_FACTOR = 2.7
+# The nulling resistor is a pfet in triode with its gate on VSS, in a well of its own on OUT1, a tenth above
+# 1/gm2 at tt. A poly resistor there carries no DC current, and the kink of the kit's model at zero volts stalls
+# ngspice's dc sweeps. The pfet's resistance and gm2 both rise at ss and fall at ff, so the Miller zero stays
+# beyond 20 GBW_A at every corner.
+NULLING_GM2 = 1.1
+NULLING_L_UM = 2.0
+# The input devices' gate capacitance feeds the signal past their gm into the tail and the fold. add_ol at tt puts
+# the resulting lag at about that of a pole at 4.5 gm/Cgg of one input device at mid-rail, so fT at the tail's half
+# is held at FT_RATIO GBW_A, which keeps the phase above -135 deg up to 8 GBW_A.
+FT_RATIO = 8.0
+INPUT_LAG_FACTOR = 4.5
 # the fold nodes see each input device's drain and the cascodes' sources, about this much per um of input width
 FOLD_F_PER_UM = 0.35e-15
 
@@ -146,21 +152,37 @@ def step_thd_db(step_v: float, amplitude_v: float = SWING_VPP / 2) -> float:
 
 # device points
 class Corner:
-    """Lookups of one corner with the bias of scamp_bias there."""
+    """Lookups of one corner with the bias of scamp_bias there.
 
-    def __init__(self, name: str, table: gmid.Table, vdd: float, unit_a: float, units: dict, cap: str):
-        self.name, self.table, self.vdd, self.unit_a, self.units, self.cap = name, table, vdd, unit_a, units, cap
+    The unit devices of scamp_bias are read from the unit tables at their own width, every other device from the
+    10 um tables scaled by its width: narrow units show up to three times the gds of the wide curves.
+    """
+
+    def __init__(self, name: str, table: gmid.Table, unit_table: gmid.UnitTable, vdd: float, unit_a: float,
+                 units: dict, cap: str):
+        self.name, self.table, self.unit_table = name, table, unit_table
+        self.vdd, self.unit_a, self.units, self.cap = vdd, unit_a, units, cap
+
+    def _source(self, kind: str, w_um: float, l_um: float) -> tuple[gmid.Table, float]:
+        """The table of a device and the factor from its curves to the device."""
+        u = self.units[kind]
+        if abs(w_um - u["w_um"]) < 1e-9 and abs(l_um - u["l_um"]) < 1e-9:
+            width = self.unit_table.width(kind)
+            if abs(width - w_um) > 1e-9:
+                raise SizingError(f"{kind} unit of {w_um} um, the unit tables hold {width} um: rebuild the lookups")
+            return self.unit_table, 1.0
+        return self.table, w_um / self.table.width(kind)
 
     def vgs(self, kind: str, current: float, w_um: float, l_um: float, vds: float, vsb: float = 0.0) -> float:
-        return self.table.vgs_at_current(kind, L=l_um, VDS=vds, VSB=vsb, id_w=current / w_um)
+        table, _ = self._source(kind, w_um, l_um)
+        return table.vgs_at_current(kind, L=l_um, VDS=vds, VSB=vsb, id_w=current / w_um)
 
     def point(self, kind: str, current: float, w_um: float, l_um: float, vds: float, vsb: float = 0.0) -> dict:
-        """gm, gds, cgg, cgd (per device of width w_um) and VGS at a drain current."""
-        vgs = self.vgs(kind, current, w_um, l_um, vds, vsb)
-        scale = w_um / self.table.meta["width_um"]
-        out = {"vgs": vgs, "id": current}
+        """gm, gds, cgg, cgd (of the whole device) and VGS at a drain current."""
+        table, scale = self._source(kind, w_um, l_um)
+        out = {"vgs": table.vgs_at_current(kind, L=l_um, VDS=vds, VSB=vsb, id_w=current / w_um), "id": current}
         for q in ("gm", "gds", "cgg", "cgd"):
-            out[q] = self.table.at_vgs(kind, q, L=l_um, VDS=vds, VSB=vsb, VGS=vgs) * scale
+            out[q] = table.at_current(kind, q, L=l_um, VDS=vds, VSB=vsb, id_w=current / w_um) * scale
         return out
 
     def unit_vgs(self, kind: str, current: float | None = None, vds: float | None = None) -> float:
@@ -182,8 +204,7 @@ def _clamp(x: float, low: float, high: float) -> float:
 def tail_current(c: Corner, w_um: float, l_um: float, vsd: float = 1.0) -> float:
     """Current of the tail pfet whose gate sits at VBP, the VSG of a unit pfet diode at the unit current."""
     vsg = c.unit_vgs("pfet")
-    per_um = c.table.at_vgs("pfet", "id", L=l_um, VDS=vsd, VSB=0.0, VGS=vsg) / c.table.meta["width_um"]
-    return per_um * w_um
+    return c.table.at_vgs("pfet", "id", L=l_um, VDS=vsd, VSB=0.0, VGS=vsg) * w_um / c.table.width("pfet")
 
 
 def input_points(c: Corner, sizes: dict, vcm: float, tail_a: float, split: tuple[float, float]) -> dict:
@@ -205,7 +226,7 @@ def input_points(c: Corner, sizes: dict, vcm: float, tail_a: float, split: tuple
     vgs = 0.8
     for _ in range(30):
         source = vcm - vgs
-        n = c.point("nfet", i_n, wn, ln, vds=_clamp(fold_top - source, 0.1, 3.6), vsb=_clamp(source, 0.0, 2.0))
+        n = c.point("nfet", i_n, wn, ln, vds=_clamp(fold_top - source, 0.1, 3.6), vsb=0.0)
         if abs(n["vgs"] - vgs) < 1e-5:
             break
         vgs = n["vgs"]
@@ -232,7 +253,7 @@ def fold_levels(c: Corner, cascode_current: float, k: int) -> tuple[float, float
         vds_sink = new
     vsd_top = 0.3
     for _ in range(20):
-        g = c.vgs("pfet", cascode_current / k, up["w_um"], up["l_um"], vds=1.0, vsb=vsd_top)
+        g = c.vgs("pfet", cascode_current / k, up["w_um"], up["l_um"], vds=1.0)
         new = _clamp(vcp - g, 0.1, 1.0)
         if abs(new - vsd_top) < 1e-5:
             break
@@ -265,6 +286,15 @@ def input_width_for_ft(c: Corner, kind: str, current: float, l_um: float, ft_min
     if margin(high) > 0:
         return math.exp(high)
     return math.exp(brentq(margin, low, high, xtol=1e-4))
+
+
+def nulling_conductance(c: Corner, w_um: float) -> float:
+    """Channel conductance of the nulling pfet near zero VDS, its source and body at OUT1 and its gate on VSS.
+
+    The lookups start at |VDS| = 0.1 V, where gds is within a few percent of its value at zero.
+    """
+    out1 = c.vdd - c.unit_vgs("pfet")
+    return c.table.at_vgs("pfet", "gds", L=NULLING_L_UM, VDS=0.1, VSB=0.0, VGS=out1) * w_um / c.table.width("pfet")
 
 
 def split_fingers(width_um: float) -> tuple[float, int]:
@@ -314,7 +344,8 @@ def corner_of(name: str, inputs: dict, kit: str, tables_dir: Path | None = None)
     spec = inputs["corners"][name]
     cap = {"high": "high", "low": "low"}.get(spec.get("cap", ""), "nom")
     table = gmid.load(name, kit=kit, directory=tables_dir)
-    return Corner(name, table, float(spec["vdd"]), inputs["unit_a"][name], inputs["units"], cap)
+    unit_table = gmid.load_units(name, kit=kit, directory=tables_dir)
+    return Corner(name, table, unit_table, float(spec["vdd"]), inputs["unit_a"][name], inputs["units"], cap)
 
 
 def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: int = FOLD_UNITS,
@@ -341,7 +372,7 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
     # input widths: each pair at its fT limit, within its share of the area allowance
     ft_min = ft_ratio * gbw_hz
     w_p = input_width_for_ft(tt, "pfet", tail / 2, INPUT_L_UM, ft_min, vds=1.8, vsb=0.0)
-    w_n = input_width_for_ft(tt, "nfet", tail / 2, INPUT_L_UM, ft_min, vds=1.2, vsb=1.0)
+    w_n = input_width_for_ft(tt, "nfet", tail / 2, INPUT_L_UM, ft_min, vds=1.2, vsb=0.0)
     allowance = AREA_SHARE * inputs["area_stretch"]
     a_n, a_p = inputs["a_vt"]["nfet"], inputs["a_vt"]["pfet"]
     # two n and three p devices (the pair and the switch)
@@ -372,6 +403,8 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
     m2_unit = tt.point("pfet", tt.unit_a, units["pfet"]["w_um"], units["pfet"]["l_um"], vds=tt.vdd / 2)
     stage2_units = math.ceil(MILLER_ZERO_RATIO * gm1 / m2_unit["gm"])
 
+    # The pfet cascodes sit in wells of their own, tied to their sources: at -40 C their impact-ionisation current
+    # to a body on VDD loads OUT1 past the cascode and costs 20 dB of DC gain at ss.
     un, up = units["nfet"], units["pfet"]
     mirror_out_w = round(MIRROR_W_UM * ratio, 2)
     devices = {
@@ -381,21 +414,27 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
         "MSW": device("pfet", pf, INPUT_L_UM, pnf, 1, "SWD", "REF", "PTAIL", "PTAIL"),
         "MMD": device("nfet", MIRROR_W_UM, MIRROR_L_UM, 1, 1, "SWD", "SWD", "VSS", "VSS"),
         "MMO": device("nfet", mirror_out_w, MIRROR_L_UM, 1, 1, "NTAIL", "SWD", "VSS", "VSS"),
-        "MN1": device("nfet", nf_w, INPUT_L_UM, nnf, 1, "FTR", "INP", "NTAIL", "VSS"),
-        "MN2": device("nfet", nf_w, INPUT_L_UM, nnf, 1, "FTL", "INN", "NTAIL", "VSS"),
+        "MN1": device("nfet", nf_w, INPUT_L_UM, nnf, 1, "FTR", "INP", "NTAIL", "NTAIL"),
+        "MN2": device("nfet", nf_w, INPUT_L_UM, nnf, 1, "FTL", "INN", "NTAIL", "NTAIL"),
         "MB1": device("nfet", un["w_um"], un["l_um"], 1, fold_units, "FBL", "VBN", "VSS", "VSS"),
         "MB2": device("nfet", un["w_um"], un["l_um"], 1, fold_units, "FBR", "VBN", "VSS", "VSS"),
         "MNC1": device("nfet", un["w_um"], un["l_um"], 1, fold_units, "MIR", "VCN", "FBL", "VSS"),
         "MNC2": device("nfet", un["w_um"], un["l_um"], 1, fold_units, "OUT1", "VCN", "FBR", "VSS"),
-        "MPC1": device("pfet", up["w_um"], up["l_um"], 1, fold_units, "MIR", "VCP", "FTL", "VDD"),
-        "MPC2": device("pfet", up["w_um"], up["l_um"], 1, fold_units, "OUT1", "VCP", "FTR", "VDD"),
+        "MPC1": device("pfet", up["w_um"], up["l_um"], 1, fold_units, "MIR", "VCP", "FTL", "FTL"),
+        "MPC2": device("pfet", up["w_um"], up["l_um"], 1, fold_units, "OUT1", "VCP", "FTR", "FTR"),
         "MT1": device("pfet", up["w_um"], up["l_um"], 1, fold_units, "FTL", "MIR", "VDD", "VDD"),
         "MT2": device("pfet", up["w_um"], up["l_um"], 1, fold_units, "FTR", "MIR", "VDD", "VDD"),
         "M2": device("pfet", up["w_um"], up["l_um"], 1, stage2_units, "V0", "OUT1", "VDD", "VDD"),
         "ML": device("nfet", un["w_um"], un["l_um"], 1, stage2_units, "V0", "VBN", "VSS", "VSS"),
     }
     capacitors = {"CC": {"device": MIM, "w_um": mim_w, "l_um": mim_w, "count": cap_units,
-                         "top": "OUT1", "bottom": "V0"}}
+                         "top": "CT", "bottom": "V0"}}
+    gm2_tt = stage2_units * m2_unit["gm"]
+    rz_target = NULLING_GM2 / gm2_tt
+    rz_w = round(tt.table.width("pfet") / (nulling_conductance(tt, tt.table.width("pfet")) * rz_target), 2)
+    if rz_w < 0.42:
+        raise SizingError(f"nulling pfet of {rz_target:.0f} ohm needs W = {rz_w} um, under 0.42 um")
+    devices["MRZ"] = device("pfet", rz_w, NULLING_L_UM, 1, 1, "CT", "VSS", "OUT1", "OUT1")
     sizes = {"cell": CELL, "kit": kit, "ports": PORTS, "devices": devices, "capacitors": capacitors}
 
     predicted = {name: predict_corner(corner_of(name, inputs, kit, tables_dir), sizes, inputs) for name in CORNERS}
@@ -422,7 +461,8 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
     }
     choices = {"gbw_hz": gbw_hz, "tail_units": tail_units, "fold_units": fold_units, "ft_ratio": ft_ratio,
                "input_l_um": INPUT_L_UM, "mirror_ratio": ratio, "stage2_units": stage2_units,
-               "cc_target_f": cc_target, "cc_unit_f": unit_c, "load_ohm": inputs["load_ohm"]}
+               "cc_target_f": cc_target, "cc_unit_f": unit_c, "load_ohm": inputs["load_ohm"],
+               "nulling_gm2": NULLING_GM2, "nulling_tt_ohm": rz_target}
     return {**sizes, "choices": choices, "handover": handover, "predicted": predicted}
 
 
@@ -448,8 +488,7 @@ def predict_corner(c: Corner, sizes: dict, inputs: dict) -> dict:
     out1 = c.vdd - c.unit_vgs("pfet", c.unit_a * 1.0)
     sink = c.point("nfet", c.unit_a, un["w_um"], un["l_um"], vds=vds_sink)
     ncas = c.point("nfet", i_casc / k, un["w_um"], un["l_um"], vds=_clamp(out1 - vds_sink, 0.1, 3.6), vsb=vds_sink)
-    pcas = c.point("pfet", i_casc / k, up["w_um"], up["l_um"], vds=_clamp(c.vdd - vsd_top - out1, 0.1, 3.6),
-                   vsb=vsd_top)
+    pcas = c.point("pfet", i_casc / k, up["w_um"], up["l_um"], vds=_clamp(c.vdd - vsd_top - out1, 0.1, 3.6))
     top = c.point("pfet", (i_casc + n["id"]) / k, up["w_um"], up["l_um"], vds=vsd_top)
     r_down = k * ncas["gm"] / (k * ncas["gds"]) / (k * sink["gds"] + p["gds"])
     r_up = k * pcas["gm"] / (k * pcas["gds"]) / (k * top["gds"] + n["gds"])
@@ -473,11 +512,14 @@ def predict_corner(c: Corner, sizes: dict, inputs: dict) -> dict:
     c_fold = FOLD_F_PER_UM * wp + k * (sink["cgd"] + ncas["cgg"])
     p_fold = k * ncas["gm"] / c_fold
     p_input = INPUT_LAG_FACTOR * min(p["gm"] / p["cgg"], n["gm"] / n["cgg"])
+    # nulling resistor at the corner's res setting; z is negative for a left-half-plane zero
+    rz = 1 / nulling_conductance(c, dev["MRZ"]["w_um"])
+    z = 1 / ((cc + k2 * m2["cgd"]) * (1 / gm2 - rz))
+    p_nulling = 1 / (rz * c1)
     # The input devices' feed-forward lags the loop like a pole but leaves the zeros of H nearly where the
     # two-pole model puts them, so the model keeps the Miller and fold poles and the lag counts for the margin.
-    p2 = 1 / (1 / p_miller + 1 / p_fold)
+    p2 = 1 / (1 / p_miller + 1 / p_fold + 1 / p_nulling)
     p2_lag = 1 / (1 / p2 + 1 / p_input)
-    z = gm2 / (cc + k2 * m2["cgd"])
     gbw = gm1 / cc / (2 * math.pi)
     p1 = 2 * math.pi * gbw / a0
 
@@ -500,7 +542,8 @@ def predict_corner(c: Corner, sizes: dict, inputs: dict) -> dict:
         "c2_pf": round(c2 * 1e12, 4), "gbw_hz": round(gbw, 1), "a0_db": round(20 * math.log10(a0), 2),
         "p2_over_gbw": round(p2 / (2 * math.pi * gbw), 2), "lag_pole_over_gbw": round(p2_lag / (2 * math.pi * gbw), 2),
         "z_over_gbw": round(z / (2 * math.pi * gbw), 2),
-        "poles_rad_s": {"miller": p_miller, "fold": p_fold, "input": p_input},
+        "poles_rad_s": {"miller": p_miller, "fold": p_fold, "nulling": p_nulling, "input": p_input},
+        "rz_ohm": round(rz, 1),
         "vds_sink_v": round(vds_sink, 4), "vsd_top_v": round(vsd_top, 4), "out1_v": round(out1, 4),
         "model": {"a0": a0, "p1_rad_s": p1, "p2_rad_s": p2, "z_rad_s": z},
         "handover": {"centre_above_ref_v": round(centre, 4), "gm_p_only_us": round(gm_p * 1e6, 4),

@@ -6,6 +6,7 @@
 | paper_fig1_pz.sp, paper_fig1_two_pole_pz.sp | Fig. 1 of the paper with ideal one-pole and two-pole AddAmps, .pz from INP to X | written for the tests |
 | paper_closed.sp, paper_broken.sp | Fig. 2 with ideal one-pole amplifiers, the loop closed at INN and broken there | written for the tests |
 | gmid/tt.npz | the tt gm/ID table cut to L = 1 and 2 um, VSB = 0 and 0.5 V, VDS = 0.5, 1.5 and 2.5 V, in float32 | `python3 -m lizampsizer lookup fixture` from build/gmid/tt.npz; the command is also in the table's meta |
+| gmid/tt_units.npz | the tt table of the unit devices (nfet 1.55 um, pfet 4.07 um wide) cut to L = 2 and 4 um, VSB = 0 and 0.5 V, VDS = 0.2, 0.3, 0.4, 0.5, 1.6 and 1.7 V, in float32 | `python3 -m lizampsizer.gmid unit-fixture` from build/gmid/tt_units.npz; the command is also in the table's meta |
 | mismatch_sky130A.json | mismatch coefficients in the format of build/gmid/mismatch.json, with the A_vt of the kit's model file (11.6 and 17.0 mV um), made-up A_beta (0.5 and 2.0 % um) and the sigmas at 10/2 that follow from them | written for the tests |
 | bias_op_tt.txt, bias_start_tt.txt | run.log of bias_op and of bias_start at tt (the start-up record does not settle) | `signoff sim signoff/scamp.toml BENCH --corner tt --schematic -j 1 --out build/bias_report/scamp/tt-BENCH` on build/netlist/scamp_bias.spice |
 | bias_tc_tt.txt | command.log of bias_tc at tt | the same command with bias_tc |
