@@ -52,8 +52,8 @@ MIRROR_W_UM = 4.0
 MIM_UNIT_UM = 30.0
 # The nulling resistor is a pfet in triode with its gate on VSS, in a well of its own on OUT1, a tenth above
 # 1/gm2 at tt. A poly resistor there carries no DC current, and the kink of the kit's model at zero volts stalls
-# ngspice's dc sweeps. The pfet's resistance and gm2 both rise at ss and fall at ff, so the Miller zero stays
-# beyond 20 GBW_A at every corner.
+# ngspice's dc sweeps. The pfet's resistance moves more than 1/gm2 over the corners (Rz gm2 from 0.84 at ff to
+# 2.3 at ss), which puts the Miller zero in the left half-plane at 6 GBW_A at ss and in the right at 75 at ff.
 NULLING_GM2 = 1.1
 NULLING_L_UM = 2.0
 # The input devices' gate capacitance feeds the signal past their gm into the tail and the fold. add_ol at tt puts
@@ -512,7 +512,7 @@ def predict_corner(c: Corner, sizes: dict, inputs: dict) -> dict:
     c_fold = FOLD_F_PER_UM * wp + k * (sink["cgd"] + ncas["cgg"])
     p_fold = k * ncas["gm"] / c_fold
     p_input = INPUT_LAG_FACTOR * min(p["gm"] / p["cgg"], n["gm"] / n["cgg"])
-    # nulling resistor at the corner's res setting; z is negative for a left-half-plane zero
+    # nulling pfet at the corner; z is negative for a left-half-plane zero
     rz = 1 / nulling_conductance(c, dev["MRZ"]["w_um"])
     z = 1 / ((cc + k2 * m2["cgd"]) * (1 / gm2 - rz))
     p_nulling = 1 / (rz * c1)
