@@ -45,3 +45,12 @@ add-crossings: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
 # doc/scamp_add.md: the sizes of scamp_add and the predict bench at tt, ss and ff
 add-doc: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice build/netlist/scamp_rnet.spice
 	$(CPUTIME) $(PYTHON) -m lizampsizer.add_doc --out doc/scamp_add.md
+
+.PHONY: main-report main-crossings
+
+main-report: build/netlist/scamp_main.spice build/netlist/scamp_bias.spice
+	$(CPUTIME) $(PYTHON) -m lizampsizer.main_report --out doc/scamp_main.md
+
+# The crossings run outside CI; their figures are committed with the report.
+main-crossings: build/netlist/scamp_main.spice build/netlist/scamp_bias.spice
+	$(CPUTIME) $(PYTHON) -m lizampsizer.main_report --crossings --out doc/scamp_main.md

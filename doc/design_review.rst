@@ -26,7 +26,13 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
      - high
      - Summing node at 90 dB at tt and 88 dB or more at every corner (section 2). R1 and R2 revise the output
        stage's part.
-     - Not built yet. Step 5 sizes and benches scamp_main (row scamp:spec:main_gain).
+     - Shown on the schematic. `lizampsizer size main` predicts the summing node and the output stage apart at
+       every corner, and mainamp (the main_gain bench, scamp_main fed from scamp_bias) gives 94.9 dB at least over
+       the corners (ff) and 93.1 dB at the crossings (ff_hot_3v0), the summing node 88.9 to 94.8 dB
+       (doc/scamp_main.md, `make main-report` and `make main-crossings`). The nfet fold is gain-boosted because
+       the quiescent VGS of the output nfet (0.75 V at ff) leaves its cascode no room for gain.
+       ``tests/test_main_report.py::test_summing_node_and_output_stage_gains_against_the_prediction`` holds the
+       tool to ngspice. The extracted row waits for the layout (scamp:spec:main_gain).
    * - O2
      - pred_poles compared with poles that .pz never prints
      - high
@@ -129,7 +135,10 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
      - medium
      - Output devices sized with the gate 2 Vdsat + 0.1 V from the rail and the extracted wiring, keeping the
        30 % margin (section 2). R1 moves the sizing point to ss, 85 C, 3.0 V.
-     - Not built yet. Step 5 (row scamp:spec:swing).
+     - Sizing shown. `lizampsizer size main` takes each gate limit from the Vdsat of the fold devices that pull
+       it (``tests/test_main_sizing.py::test_drive_corner_is_the_hot_slow_crossing``) and stands in 10 % more
+       width for the wiring until the layout is extracted. The swing row itself waits for the swing bench (step
+       9, row scamp:spec:swing).
    * - B4
      - THD budget left out the AddAmp's n/p handover
      - medium
@@ -177,7 +186,9 @@ in the description of the part it concerns and as the reason on its row of signo
      - medium
      - scamp_main and scamp get output-gate sense pins and a shutdown input with gate turn-off devices before
        scamp_main is drawn. They are tied inactive in the present benches with the sense load in place.
-     - Not built yet. Step 5 (brief:ocp).
+     - Shown. scamp_main has the ports SD, ISP and ISN, the sense replicas MSP and MSN and the shutdown devices
+       MSGP, MSGN, MSAP and MSAN (doc/scamp_main.md, ``tests/test_main_netlist.py``). Every bench of scamp_main
+       ties SD to VSS and returns ISP and ISN to OUT through 10 kOhm. The shutdown itself is brief:ocp.
    * - 3
      - Preamp output resistance neither budgeted nor measured (1 kOhm against a 60 Ohm threshold)
      - medium
@@ -190,7 +201,9 @@ in the description of the part it concerns and as the reason on its row of signo
      - high
      - The mainamp, loop and predict benches feed scamp_main from the scamp_bias netlist at the same corner,
        supply and temperature (benches/README.md).
-     - Not built yet. Step 5 (rows scamp:spec:main_gain, scamp:spec:phase_margin and scamp:spec:pred_poles).
+     - Part shown. mainamp, main_op, main_drive and main_pz instantiate the scamp_bias netlist beside
+       scamp_main at the same corner (doc/scamp_main.md); main_pz holds the bias lines at their op voltages only
+       for its pz run. Not built yet: the loop and predict benches of the MainAmp (steps 7 and 8).
 
 Revision
 --------
@@ -212,20 +225,27 @@ The cases of "Design review of the plan", its "Revision". Sections in the fix co
      - high
      - Output devices sized at ss, 85 C, 3.0 V with the gate limit taken there, and that point added to the
        crossings (sections 2 and 5).
-     - Not built yet. Step 5, the scamp_main issue's sizing of the output devices at ss, 85 C, 3.0 V. The
-       crossing already stands as a corner of signoff/scamp_crossings.toml, which ``signoff sim`` runs.
+     - Shown on the schematic. `lizampsizer size main` sizes MOP and MON from the gm/ID table of the crossing
+       ss_hot_3v0 (built through ``signoff sim signoff/scamp_crossings.toml gmid``) with the gate limits taken
+       there (``tests/test_main_sizing.py::test_drive_hold_just_under_fails_just_over_passes``). main_drive gives
+       2.15 mA sourced at VDD - 0.2 V and 2.64 mA sunk at 0.2 V at ss_hot_3v0, the least of every corner and
+       crossing, against 1.69 mA (doc/scamp_main.md, `make main-crossings`). The extracted wiring is not in yet.
    * - R2
      - MainAmp gain budget credited 3 dB to the output stage, which gives 0.5 to 1.8 dB
      - high
      - The tool computes the output stage's gain per corner from the lookups, and the summing node makes up the
        rest with 0.5 dB to spare (section 2).
-     - Not built yet. Step 5, the scamp_main issue's output-stage gain per corner (row scamp:spec:main_gain).
+     - Shown on the schematic. The tool computes the output stage's gain per corner, with GN following GP by
+       gm(MAP)/(gm + gmbs)(MAN): 5.6 to 6.9 dB predicted, 5.0 to 6.2 dB simulated, and the summing node makes up
+       the rest (doc/scamp_main.md, ``tests/test_main_report.py::test_summing_node_and_output_stage_gains_against_the_prediction``).
    * - R3
      - Replica sense devices read gate drive, not current
      - medium
      - ISP and ISN return to OUT through the sense resistors of the ocp, so each replica's drain follows OUT. The
        benches do the same (section 1).
-     - Not built yet. Step 5, the scamp_main issue's return of ISP and ISN to OUT (brief:ocp).
+     - Shown. main_drive returns ISP and ISN to OUT through 10 kOhm. At tt the replica carries 0.0039 of a
+       legitimate 1.3 mA source current (5.1 uA) and 0.0088 of the 16.3 mA of a short to VSS (144 uA), a
+       separation of 28 (doc/scamp_main.md). The trip level belongs to the ocp (brief:ocp).
    * - R4
      - CI budget left out benches and builds (120 to 125 CPU-minutes)
      - medium

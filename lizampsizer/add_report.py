@@ -335,35 +335,21 @@ def figures_of(run: Run) -> dict[str, float]:
 # crossings figures, kept between runs
 
 def write_crossings(path: Path, results: dict[tuple[str, str], Run]) -> None:
-    rows = []
-    for (name, bench), run in results.items():
-        rows += [[name, bench, fig, run.found[fig]] for fig in BENCH_FIGURES[bench] if fig in run.found]
-        if run.error:
-            rows.append([name, bench, "error", run.error])
-    runs.write_records(path, CROSSINGS_COMMAND, "lizampsizer/add_report.py", CROSSINGS_HEADER, rows)
+    runs.write_records(path, CROSSINGS_COMMAND, "lizampsizer/add_report.py", CROSSINGS_HEADER,
+                       runs.crossing_rows(results, BENCH_FIGURES))
 
 
 def read_crossings(path: Path, config: Path, corners: list[dict]) -> dict[tuple[str, str], Run]:
     """The crossings' runs as written: every crossing and bench, no figure twice, no figure of another bench."""
     rows = runs.read_records(path, CROSSINGS_COMMAND, CROSSINGS_HEADER)
-    names = [c["name"] for c in corners]
-    records = {(n, b): Run(b, n, shlex.join(runs.sim_command(config, b, n, RUNS / config.stem / f"{n}-{b}")), {},
-                           None)
-               for n in names for b in BENCHES}
-    for name, bench, fig, value in rows:
-        if (name, bench) not in records:
-            raise AddError(f"{path}: {name}, {bench} is no crossing and bench of {config}; run `{CROSSINGS_COMMAND}`")
-        run = records[(name, bench)]
-        if fig == "error":
-            if run.error is not None:
-                raise AddError(f"{path}: {name}, {bench} has two errors")
-            run.error = value
-        elif fig in BENCH_FIGURES[bench]:
-            if fig in run.found:
-                raise AddError(f"{path}: {name}, {bench}, {fig} stands twice")
-            run.found[fig] = value
-        else:
-            raise AddError(f"{path}: {fig} is no figure of {bench}")
+    try:
+        names = [c["name"] for c in corners]
+        records = {(n, b): Run(b, n, shlex.join(runs.sim_command(config, b, n, RUNS / config.stem / f"{n}-{b}")), {},
+                               None)
+                   for n in names for b in BENCHES}
+        runs.fill_crossings(path, CROSSINGS_COMMAND, config, rows, records, BENCH_FIGURES)
+    except runs.RunError as exc:
+        raise AddError(str(exc)) from exc
     return records
 
 

@@ -225,43 +225,20 @@ def run_all(config: Path, corners: list[dict], ports: list[str], jobs: int, *,
 # crossings figures, kept between runs
 
 def write_crossings(path: Path, results: dict[tuple[str, str], Run]) -> None:
-    rows = []
-    for (name, bench), run in results.items():
-        rows += [[name, bench, fig, run.found[fig]] for fig in BENCH_FIGURES[bench] if fig in run.found]
-        if run.error:
-            rows.append([name, bench, "error", run.error])
-    runs.write_records(path, CROSSINGS_COMMAND, "lizampsizer/bias_report.py", CROSSINGS_HEADER, rows)
+    runs.write_records(path, CROSSINGS_COMMAND, "lizampsizer/bias_report.py", CROSSINGS_HEADER,
+                       runs.crossing_rows(results, BENCH_FIGURES))
 
 
 def read_crossings(path: Path, config: Path, corners: list[dict]) -> dict[tuple[str, str], Run]:
     """The crossings' runs as written: every crossing and bench, no figure twice, no figure of another bench."""
     rows = runs.read_records(path, CROSSINGS_COMMAND, CROSSINGS_HEADER)
-    names = [c["name"] for c in corners]
-    records = {(n, b): Run(b, n, shlex.join(sim_command(config, b, n, RUNS / config.stem / f"{n}-{b}")), {}, None)
-               for n in names for b in BENCHES}
-    seen = set()
-    for name, bench, fig, value in rows:
-        if (name, bench) not in records:
-            raise BiasError(f"{path}: {name}, {bench} is no crossing and bench of {config}; run `{CROSSINGS_COMMAND}`")
-        run = records[(name, bench)]
-        if fig == "error":
-            if run.error is not None:
-                raise BiasError(f"{path}: {name}, {bench} has two errors")
-            run.error = value
-        elif fig in BENCH_FIGURES[bench]:
-            if fig in run.found:
-                raise BiasError(f"{path}: {name}, {bench}, {fig} stands twice")
-            try:
-                spice.numbers_of({fig: value}, [fig], f"{path}: {name}, {bench}")
-            except spice.SpiceError as exc:
-                raise BiasError(str(exc)) from exc
-            run.found[fig] = value
-        else:
-            raise BiasError(f"{path}: {fig} is no figure of {bench}")
-        seen.add((name, bench))
-    for key in records:
-        if key not in seen:
-            raise BiasError(f"{path}: no record of {key[0]}, {key[1]}; run `{CROSSINGS_COMMAND}`")
+    try:
+        names = [c["name"] for c in corners]
+        records = {(n, b): Run(b, n, shlex.join(sim_command(config, b, n, RUNS / config.stem / f"{n}-{b}")), {}, None)
+                   for n in names for b in BENCHES}
+        runs.fill_crossings(path, CROSSINGS_COMMAND, config, rows, records, BENCH_FIGURES)
+    except runs.RunError as exc:
+        raise BiasError(str(exc)) from exc
     return records
 
 

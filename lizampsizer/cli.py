@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import gmid, spice
 from .size import add, bias, matched, rnet
+from .size import main as main_sizer
 
 
 def parser() -> argparse.ArgumentParser:
@@ -28,9 +29,16 @@ def parser() -> argparse.ArgumentParser:
                                          "scamp_bias, and write its sizes file with the model of each corner.")
     add.add_arguments(add_p)
     add_p.set_defaults(run=add.run)
+    main_p = cells.add_parser("main", help="scamp_main: the MainAmp by gm/ID, with its gains and drive per corner",
+                              description="Size scamp_main from the gm/ID tables (the five corners and the crossing "
+                                          "ss_hot_3v0) and the bias of scamp_bias, and write its sizes file with the "
+                                          "predictions of each corner.")
+    main_sizer.add_arguments(main_p)
+    main_p.set_defaults(run=main_sizer.run)
     for name, run, what in (("inquad", matched.run_inquad, "scamp_inquad: the MainAmp's input quad, common-centroid"),
                             ("cmiller", matched.run_cmiller, "scamp_cmiller: the Miller capacitors, MIM units")):
-        cell_p = cells.add_parser(name, help=what, description=f"Write the provisional sizes of {what}.")
+        cell_p = cells.add_parser(name, help=what, description=f"Write the sizes of {what}, taken from "
+                                                             "design/scamp_main.sizes.json.")
         matched.add_arguments(cell_p)
         cell_p.set_defaults(run=run)
 

@@ -482,7 +482,7 @@ def render(inquad: dict, inquad_faults: list[str], gds: Path, inquad_sizes: Path
         "scamp_inquad holds the MainAmp's input quad, an n pair and a p pair. Each pair has fingers of side A",
         "(gate INP) and side B (gate INN) in two rows of a common-centroid order, with a dummy at each end of a row.",
         "scamp_cmiller holds the Miller capacitors C1 and C2 as MIM units in a checkerboard inside a ring of",
-        "dummies. Both are drawn ahead of scamp_main, so their sizes are provisional.")
+        "dummies. Both take their sizes from design/scamp_main.sizes.json (devices MN1, MP1, CM1 and CM2).")
     L += ["## Input quad", ""]
     L += _paragraph(
         f"Source: {shown(gds)} (cell scamp_inquad), against {shown(inquad_sizes)}.",

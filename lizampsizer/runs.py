@@ -206,6 +206,47 @@ def read_records(path: Path, command: str, header: list[str]) -> list[list[str]]
     return rows[1:]
 
 
+# crossings figures, kept between runs
+
+def crossing_rows(results: dict, figures: dict[str, list[str]]) -> list[list[str]]:
+    """The rows of a crossings record: each figure that a run found, and its error if it had one."""
+    rows = []
+    for (name, bench), run in results.items():
+        rows += [[name, bench, fig, run.found[fig]] for fig in figures[bench] if fig in run.found]
+        if run.error:
+            rows.append([name, bench, "error", run.error])
+    return rows
+
+
+def fill_crossings(path: Path, command: str, config: Path, rows: list[list[str]], records: dict,
+                   figures: dict[str, list[str]]) -> None:
+    """Puts a record's rows into the empty runs of records: every crossing and bench once, no figure twice, no
+    figure of another bench and no value that is no number."""
+    seen = set()
+    for name, bench, fig, value in rows:
+        if (name, bench) not in records:
+            raise RunError(f"{path}: {name}, {bench} is no crossing and bench of {config}; run `{command}`")
+        run = records[(name, bench)]
+        if fig == "error":
+            if run.error is not None:
+                raise RunError(f"{path}: {name}, {bench} has two errors")
+            run.error = value
+        elif fig in figures[bench]:
+            if fig in run.found:
+                raise RunError(f"{path}: {name}, {bench}, {fig} stands twice")
+            try:
+                spice.numbers_of({fig: value}, [fig], f"{path}: {name}, {bench}")
+            except spice.SpiceError as exc:
+                raise RunError(str(exc)) from exc
+            run.found[fig] = value
+        else:
+            raise RunError(f"{path}: {fig} is no figure of {bench}")
+        seen.add((name, bench))
+    for key in records:
+        if key not in seen:
+            raise RunError(f"{path}: no record of {key[0]}, {key[1]}; run `{command}`")
+
+
 # command line of a report
 
 def report_parser(module: str, description: str, report: Path, crossings_config: Path,

@@ -219,14 +219,16 @@ def _drop(*path):
     return edit
 
 
+UNITS = json.loads(SIZES.read_text())["capacitors"]["A"]["units"]
 LAYOUT_FAULTS = {
     # name: (edit of the design's sizes dict, message)
     "a_unit_to_dummy": (_set(("rows", 1, 1), "D"), "rows[1][1] = 'D' is no capacitor"),
     "unknown_capacitor": (_set(("rows", 2, 2), "C"), "rows[2][2] = 'C' is no capacitor"),
     "ring_unit": (_set(("rows", 0, 0), "A"), "the outer ring must be dummies"),
-    "units_count": (_set(("capacitors", "A", "units"), 7), "A (C1) has 7 units but the rows place 8"),
+    "units_count": (_set(("capacitors", "A", "units"), UNITS - 1),
+                    f"A (C1) has {UNITS - 1} units but the rows place {UNITS}"),
     "w_nan": (_set(("unit", "w_um"), math.nan), "unit.w_um = nan is not a positive number"),
-    "w_text": (_set(("unit", "w_um"), "11.03um"), "unit.w_um = '11.03um' is not a positive number"),
+    "w_text": (_set(("unit", "w_um"), "22.2um"), "unit.w_um = '22.2um' is not a positive number"),
     "w_off_the_unit_cell": (lambda d: d["unit"].update(w_um=d["unit"]["w_um"] + 0.01), "rerun layout/cmiller.tcl"),
     "no_rows": (_drop("rows"), "sizes file has no rows"),
     "ports_without_vss": (lambda d: d["ports"].remove("VSS"), "are not the plates' nets"),
@@ -272,9 +274,9 @@ def test_layout_refuses_missing_unit_cell(tmp_path):
 UNIT_FAULTS = {
     "missing": (None, "cannot read the sizes file"),
     "truncated": (lambda t: t[: len(t) // 2], "is not JSON"),
-    "w_with_letters": (lambda t: re.sub(r'"w_um": [0-9.]+', '"w_um": 11x', t, count=1), "is not JSON"),
+    "w_with_letters": (lambda t: re.sub(r'"w_um": [0-9.]+', '"w_um": 22x', t, count=1), "is not JSON"),
     "w_zero": (lambda t: re.sub(r'"w_um": [0-9.]+', '"w_um": 0', t, count=1), "unit.w_um = '0' is not a positive"),
-    "w_off_grid": (lambda t: re.sub(r'"w_um": [0-9.]+', '"w_um": 11.031', t, count=1), "off the 0.005 um grid"),
+    "w_off_grid": (lambda t: re.sub(r'"w_um": [0-9.]+', '"w_um": 22.201', t, count=1), "off the 0.005 um grid"),
 }
 
 

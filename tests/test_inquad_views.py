@@ -211,6 +211,8 @@ def _pair(key, **kv):
     return lambda d: d["pairs"][key].update(kv)
 
 
+P_PER_SIDE = design()["pairs"]["p"]["fingers_per_side"]
+N_WIDER = design()["pairs"]["n"]["w_um"] + 0.5
 LAYOUT_FAULTS = {
     # name: (edit of the design's sizes dict, or None for no file, and the message)
     "no_sizes_file": (None, "cannot read"),
@@ -218,8 +220,9 @@ LAYOUT_FAULTS = {
     "no_rows": (lambda d: d["pairs"]["n"].pop("rows"), "sizes file has no pairs.n.rows"),
     "nf_2": (_pair("p", nf=2), "pairs.p.nf = 2: each finger is its own device"),
     "l_um_nan": (_pair("n", l_um=float("nan")), "pairs.n.l_um = nan is not a positive number"),
-    "w_um_off_the_cell": (_pair("n", w_um=10.5), "pairs.n.w_um is 10.5"),
-    "fingers_per_side_7": (_pair("p", fingers_per_side=7), "fingers_per_side is 7 but the rows place 8 A fingers"),
+    "w_um_off_the_cell": (_pair("n", w_um=N_WIDER), f"pairs.n.w_um is {N_WIDER}"),
+    "fingers_per_side_one_more": (_pair("p", fingers_per_side=P_PER_SIDE + 1),
+                                  f"fingers_per_side is {P_PER_SIDE + 1} but the rows place {P_PER_SIDE} A fingers"),
     "dummy_inside_a_row": (lambda d: d["pairs"]["n"]["rows"][0].__setitem__(2, "D"),
                            "a dummy at each end and nowhere else"),
     "dummy_on_a_signal": (lambda d: d["pairs"]["n"]["dummy"].update(gate="INP"), "must be on the body VSS"),

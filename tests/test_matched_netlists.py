@@ -233,19 +233,27 @@ def netlist_count(key, kind, delta):
     return named
 
 
+# the last device of each kind, as many as the sizes file places
+N_SIDE = design("scamp_inquad")["pairs"]["n"]["fingers_per_side"]
+P_SIDE = design("scamp_inquad")["pairs"]["p"]["fingers_per_side"]
+C_UNITS = design("scamp_cmiller")["capacitors"]["B"]["units"]
+C_DUMMIES = placed(design("scamp_cmiller")["rows"], "D")
+
 INQUAD_FAULTS = {
     # name: (edit, how, messages, or a function of the sizes giving them)
     "w_past_limit": (scale("XMN_A1", "W", 1 + 2e-6), "W of XMN_A1 2 ppm wide", ["XMN_A1: W=", "w_um * nf ="]),
-    "w_below_limit": (scale("XMP_B8", "W", 1 - 2e-6), "W of XMP_B8 2 ppm narrow", ["XMP_B8: W="]),
+    "w_below_limit": (scale(f"XMP_B{P_SIDE}", "W", 1 - 2e-6), f"W of XMP_B{P_SIDE} 2 ppm narrow",
+                      [f"XMP_B{P_SIDE}: W="]),
     "l_past_limit": (scale("XMP_D2", "L", 1 + 2e-6), "L of XMP_D2 2 ppm long", ["XMP_D2: L="]),
     "nf_2": (replace("XMN_B3", r"\bnf=1\b", "nf=2"), "nf=2 on XMN_B3", ["XMN_B3: nf=2, sizes file says nf=1"]),
     "w_absent": (replace("XMN_A2", r" W=\S+", ""), "no W on XMN_A2", ["XMN_A2: W=None"]),
     "m_2": (replace("XMP_A5", r"\bm=1\b", "m=2"), "m=2 on XMP_A5", ["XMP_A5: m=2"]),
     "wrong_model": (replace("XMN_A2", "nfet_g5v0d10v5", "pfet_g5v0d10v5"), "XMN_A2 of the p device",
                     ["XMN_A2: model sky130_fd_pr__pfet_g5v0d10v5, sizes file says sky130_fd_pr__nfet_g5v0d10v5"]),
-    "a_missing": (drop("XMN_A4"), "XMN_A4 deleted", netlist_count("n", "A", -1)),
+    "a_missing": (drop(f"XMN_A{N_SIDE}"), f"XMN_A{N_SIDE} deleted", netlist_count("n", "A", -1)),
     "dummy_missing": (drop("XMP_D3"), "XMP_D3 deleted", netlist_count("p", "D", -1)),
-    "b_extra": (copy_as("XMP_B1", "XMP_B9"), "a copy of XMP_B1 as XMP_B9", netlist_count("p", "B", +1)),
+    "b_extra": (copy_as("XMP_B1", f"XMP_B{P_SIDE + 1}"), f"a copy of XMP_B1 as XMP_B{P_SIDE + 1}",
+                netlist_count("p", "B", +1)),
     "dummy_extra": (copy_as("XMN_D1", "XMN_D5"), "a copy of XMN_D1 as XMN_D5", netlist_count("n", "D", +1)),
     "device_of_no_side": (copy_as("XMN_A1", "XMN_C1"), "a copy of XMN_A1 as XMN_C1",
                           ["XMN_C1: no device of the sizes file"]),
@@ -297,10 +305,12 @@ CMILLER_FAULTS = {
     "mf_2": (replace("XC2_2", r" m=1\b", " MF=2 m=1"), "MF=2 and m=1 on XC2_2",
              ["XC2_2: MF=2, expected one capacitor of MF=1"]),
     "no_multiplier": (replace("XC1_2", r" m=1\b", ""), "neither MF nor m on XC1_2", ["XC1_2: MF=None"]),
-    "c1_unit_missing": (drop("XC1_8"), "XC1_8 deleted", cmiller_count("A", -1)),
-    "c2_unit_extra": (copy_as("XC2_1", "XC2_9"), "a copy of XC2_1 as XC2_9", cmiller_count("B", +1)),
-    "dummy_missing": (drop("XD_20"), "XD_20 deleted", cmiller_count("D", -1)),
-    "dummy_extra": (copy_as("XD_1", "XD_21"), "a copy of XD_1 as XD_21", cmiller_count("D", +1)),
+    "c1_unit_missing": (drop(f"XC1_{C_UNITS}"), f"XC1_{C_UNITS} deleted", cmiller_count("A", -1)),
+    "c2_unit_extra": (copy_as("XC2_1", f"XC2_{C_UNITS + 1}"), f"a copy of XC2_1 as XC2_{C_UNITS + 1}",
+                      cmiller_count("B", +1)),
+    "dummy_missing": (drop(f"XD_{C_DUMMIES}"), f"XD_{C_DUMMIES} deleted", cmiller_count("D", -1)),
+    "dummy_extra": (copy_as("XD_1", f"XD_{C_DUMMIES + 1}"), f"a copy of XD_1 as XD_{C_DUMMIES + 1}",
+                    cmiller_count("D", +1)),
     "capacitor_of_no_unit": (copy_as("XC1_1", "XC3_1"), "a copy of XC1_1 as XC3_1",
                              ["XC3_1: no device of the sizes file"]),
     "unit_twice": (copy_as("XC2_5", "XC2_5"), "XC2_5 written twice", ["XC2_5: more than one card"]),
@@ -429,7 +439,7 @@ def _grid(row, column, kind):
 CMILLER_SIZES_FAULTS = {
     "w_changed": (_widen("w_um", 0.01), ["XC1_1: W=", "sizes file says unit.w_um="]),
     "w_nan": (_unit(w_um=float("nan")), ["XD_1: W=", "sizes file says unit.w_um=nan"]),
-    "l_changed": (_widen("l_um", -0.01), ["XC2_8: L=", "sizes file says unit.l_um="]),
+    "l_changed": (_widen("l_um", -0.01), [f"XC2_{C_UNITS}: L=", "sizes file says unit.l_um="]),
     "device_changed": (_unit(device="sky130_fd_pr__cap_mim_m3_2"),
                        ["XD_3: model sky130_fd_pr__cap_mim_m3_1, sizes file says sky130_fd_pr__cap_mim_m3_2"]),
     "units_more": (lambda d: d["capacitors"]["A"].update(units=d["capacitors"]["A"]["units"] + 1), _one_unit_more),
@@ -450,7 +460,7 @@ CMILLER_SIZES_FAULTS = {
     "no_units": (lambda d: d["capacitors"]["B"].pop("units"), ["cannot read: KeyError", "'units'"]),
     "no_dummy": (lambda d: d.pop("dummy"), ["cannot read: KeyError", "'dummy'"]),
     "no_rows": (lambda d: d.pop("rows"), ["cannot read: KeyError", "'rows'"]),
-    "w_text": (_unit(w_um="11.03um"), ["cannot read: ValueError"]),
+    "w_text": (_unit(w_um="22.2um"), ["cannot read: ValueError"]),
 }
 SIZES_FAULTS = {**{("scamp_inquad", k): v for k, v in INQUAD_SIZES_FAULTS.items()},
                 **{("scamp_cmiller", k): v for k, v in CMILLER_SIZES_FAULTS.items()}}

@@ -17,7 +17,8 @@ define xschem_netlist
 endef
 
 .PHONY: netlists
-netlists: build/netlist/scamp_rnet.spice build/netlist/scamp_bias.spice build/netlist/scamp_add.spice
+netlists: build/netlist/scamp_rnet.spice build/netlist/scamp_bias.spice build/netlist/scamp_add.spice \
+	build/netlist/scamp_main.spice
 
 # Each check fails when the counts or sizes drawn in the schematic differ from
 # the sizes file, and then removes the netlist so that make does not take it
@@ -36,3 +37,8 @@ build/netlist/scamp_add.spice: xschem/scamp_add.sch design/scamp_add.sizes.json 
 		xschem/check_devices.py xschem/check_netlist.py $(XSCHEM_DEPS)
 	$(xschem_netlist)
 	$(PYTHON) xschem/check_devices.py design/scamp_add.sizes.json $@ || { rm -f $@; exit 1; }
+
+build/netlist/scamp_main.spice: xschem/scamp_main.sch design/scamp_main.sizes.json \
+		xschem/check_devices.py xschem/check_netlist.py $(XSCHEM_DEPS)
+	$(xschem_netlist)
+	$(PYTHON) xschem/check_devices.py design/scamp_main.sizes.json $@ || { rm -f $@; exit 1; }

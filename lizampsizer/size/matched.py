@@ -1,7 +1,4 @@
-"""scamp_inquad and scamp_cmiller: the MainAmp's input quad and Miller capacitors, in matched arrays.
-
-Their sizes are provisional until the MainAmp is sized; the arrays' orders are final.
-"""
+"""scamp_inquad and scamp_cmiller: the MainAmp's input quad and Miller capacitors, in matched arrays."""
 
 from __future__ import annotations
 
@@ -16,10 +13,15 @@ from pathlib import Path
 from .. import spice
 from .rnet import write_atomic
 
-PROVISIONAL = "provisional until the MainAmp is sized: the quad and the capacitors follow scamp_main's sizes then"
+REPO = Path(__file__).resolve().parents[2]
+MAIN_SIZES = Path("design/scamp_main.sizes.json")
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 DUMMY = "D"
+# pair of the quad: its MainAmp devices (side A, side B), device, body, drains and source in the quad
+QUAD_PAIRS = (("n", ("MN1", "MN2"), NFET, "VSS", ("DNP", "DNN"), "SN"),
+              ("p", ("MP1", "MP2"), PFET, "VDD", ("DPP", "DPN"), "SP"))
+MILLER = (("A", "CM1", "C1"), ("B", "CM2", "C2"))
 
 
 class SizingError(ValueError):
@@ -79,41 +81,143 @@ def mim_capacitance(w_um: float, l_um: float, coefficients: dict[str, float]) ->
     return coefficients["ca_f_per_um2"] * (w_um + dw) * (l_um + dw)
 
 
+# the MainAmp's sizes
+def shown(path: Path) -> str:
+    try:
+        return str(Path(path).resolve().relative_to(REPO))
+    except ValueError:
+        return str(path)
+
+
+def read_main(path: Path = MAIN_SIZES) -> dict:
+    try:
+        main = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no MainAmp sizes file; run `lizampsizer size main` first") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise SizingError(f"{path}: cannot read ({exc})") from None
+    except json.JSONDecodeError as exc:
+        raise SizingError(f"{path}: not JSON ({exc})") from None
+    if not isinstance(main, dict):
+        raise SizingError(f"{path}: holds no JSON object")
+    return main
+
+
+def main_entry(main: dict, path: Path, section: str, name: str) -> dict:
+    entries = main.get(section)
+    if not isinstance(entries, dict):
+        raise SizingError(f"{path}: no {section}")
+    entry = entries.get(name)
+    if not isinstance(entry, dict):
+        raise SizingError(f"{path}: no {section}.{name}")
+    return entry
+
+
+def main_value(entry: dict, path: Path, where: str, key: str, kind: str):
+    """One field of a device or capacitor entry: a positive number, a whole number of 1 or more, or a name."""
+    value = entry.get(key)
+    name = f"{path}: {where}.{key} = {value!r}"
+    if kind == "name":
+        if not isinstance(value, str) or not value:
+            raise SizingError(f"{name} is not a name")
+    elif isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{name} is not a number")
+    elif kind == "whole" and (not isinstance(value, int) or value < 1):
+        raise SizingError(f"{name} is not a whole number of 1 or more")
+    elif not (math.isfinite(value) and value > 0):
+        raise SizingError(f"{name} must be greater than zero")
+    return value
+
+
+def matching(path: Path, labels: list[str], fields: dict[str, list]) -> dict:
+    """The fields of the first entry, once each agrees with the second's."""
+    first, second = labels
+    for key, (a, b) in fields.items():
+        if a != b:
+            raise SizingError(f"{path}: {first}.{key} = {a!r} and {second}.{key} = {b!r} differ, "
+                              "and the matched array needs them equal")
+    return {key: a for key, (a, _) in fields.items()}
+
+
 # sizes files
-def size_inquad(n_per_side: int = 4, p_per_side: int = 8, w_um: float = 10.0, l_um: float = 2.0) -> dict:
+def size_inquad(path: Path = MAIN_SIZES) -> dict:
+    main = read_main(path)
     pairs = {}
-    for kind, device, per_side, body, drains, source in (("n", NFET, n_per_side, "VSS", ("DNP", "DNN"), "SN"),
-                                                         ("p", PFET, p_per_side, "VDD", ("DPP", "DPN"), "SP")):
+    for kind, names, device, body, drains, source in QUAD_PAIRS:
+        entries = [main_entry(main, path, "devices", name) for name in names]
+        labels = [f"devices.{name}" for name in names]
+        fields = {key: [main_value(e, path, label, key, how) for e, label in zip(entries, labels)]
+                  for key, how in (("device", "name"), ("w_um", "positive"), ("l_um", "positive"), ("nf", "whole"),
+                                   ("count", "whole"))}
+        sizes = matching(path, labels, fields)
+        if sizes["device"] != device:
+            raise SizingError(f"{path}: devices.{names[0]}.device = {sizes['device']!r}, the {kind} pair of the "
+                              f"quad is drawn as {device}")
+        if sizes["count"] != 1:
+            raise SizingError(f"{path}: devices.{names[0]}.count = {sizes['count']}, the quad holds one device "
+                              "a side")
+        per_side = sizes["nf"]
+        if per_side % 2:
+            raise SizingError(f"{path}: devices.{names[0]}.nf = {per_side} is odd; each row of the quad holds "
+                              "half the fingers of a side in ABBA order, so nf must be even")
+        for name, entry, gate in zip(names, entries, ("INP", "INN")):
+            terminals = entry.get("terminals")
+            want = {"g": gate, "s": source, "b": body}
+            got = {t: terminals.get(t) if isinstance(terminals, dict) else None for t in want}
+            if got != want:
+                raise SizingError(f"{path}: devices.{name}.terminals has gate, source and body {got['g']}, "
+                                  f"{got['s']} and {got['b']}, the quad expects {gate}, {source} and {body}")
         rows = quad_rows(per_side)
         check_centred(rows)
         pairs[kind] = {
-            "device": device, "w_um": w_um, "l_um": l_um, "nf": 1, "fingers_per_side": per_side, "body": body,
+            "device": device, "w_um": sizes["w_um"], "l_um": sizes["l_um"], "nf": 1, "fingers_per_side": per_side,
+            "body": body,
             "sides": {"A": {"gate": "INP", "drain": drains[0], "source": source},
                       "B": {"gate": "INN", "drain": drains[1], "source": source}},
             "dummy": {"gate": body, "drain": body, "source": body},
             "rows": rows,
         }
-    return {"cell": "scamp_inquad", "provisional": PROVISIONAL, "pairs": pairs,
+    follows = (f"Follows {shown(path)}. The n pair is MN1 (side A) and MN2 (side B), the p pair is MP1 and MP2, "
+               "and each of their nf fingers is one finger of the rows.")
+    return {"cell": "scamp_inquad", "follows": follows, "pairs": pairs,
             "ports": ["INP", "INN", "DNP", "DNN", "DPP", "DPN", "SN", "SP", "VDD", "VSS"]}
 
 
-def size_cmiller(c_pf: float = 2.0, side: int = 4, kit: str = "sky130A") -> dict:
-    if not (math.isfinite(c_pf) and c_pf > 0):
-        raise SizingError(f"capacitance {c_pf!r} pF must be greater than zero")
+def checkerboard_side(count: int, where: str) -> int:
+    """The side of a checkerboard that holds count units of each of two capacitors (count = side^2 / 2)."""
+    side = math.isqrt(2 * count)
+    if side * side != 2 * count:
+        raise SizingError(f"{where} = {count} is no side^2 / 2 of a square checkerboard (2, 8, 18, 32, ...)")
+    return side
+
+
+def size_cmiller(path: Path = MAIN_SIZES) -> dict:
+    main = read_main(path)
+    kit = main.get("kit")
+    if not isinstance(kit, str) or not kit:
+        raise SizingError(f"{path}: kit = {kit!r} is not a kit name")
+    names = tuple(name for _, name, _ in MILLER)
+    entries = [main_entry(main, path, "capacitors", name) for name in names]
+    labels = [f"capacitors.{name}" for name in names]
+    fields = {key: [main_value(e, path, label, key, how) for e, label in zip(entries, labels)]
+              for key, how in (("device", "name"), ("w_um", "positive"), ("l_um", "positive"), ("count", "whole"))}
+    unit = matching(path, labels, fields)
+    if unit["device"] != MIM:
+        raise SizingError(f"{path}: capacitors.{names[0]}.device = {unit['device']!r}, the array is drawn as {MIM}")
+    side = checkerboard_side(unit["count"], f"{path}: capacitors.{names[0]}.count")
     rows = checkerboard(side)
     check_centred(rows)
     coefficients = mim_coefficients(kit)
-    units = side * side // 2
-    unit_f = c_pf * 1e-12 / units
-    # square unit: ca (w + dw)^2 = C_unit
-    w = math.sqrt(unit_f / coefficients["ca_f_per_um2"]) - coefficients["dw_um"]
-    w = round(w, 2)
-    c_unit = mim_capacitance(w, w, coefficients)
-    return {"cell": "scamp_cmiller", "provisional": PROVISIONAL, "kit": kit,
-            "unit": {"device": MIM, "w_um": w, "l_um": w, "c_f": c_unit},
+    c_unit = mim_capacitance(unit["w_um"], unit["l_um"], coefficients)
+    capacitors = {key: {"name": cell_name, "top": f"{cell_name}T", "bottom": f"{cell_name}B", "units": unit["count"],
+                        "c_f": float(f"{unit['count'] * c_unit:.7g}")}
+                  for key, _, cell_name in MILLER}
+    follows = (f"Follows {shown(path)}. C1 is CM1 and C2 is CM2, the unit is their w_um x l_um, each holds their "
+               "count of units, and the checkerboard's side is the square root of twice the count.")
+    return {"cell": "scamp_cmiller", "follows": follows, "kit": kit,
+            "unit": {"device": MIM, "w_um": unit["w_um"], "l_um": unit["l_um"], "c_f": float(f"{c_unit:.7g}")},
             "coefficients": coefficients,
-            "capacitors": {"A": {"name": "C1", "top": "C1T", "bottom": "C1B", "units": units, "c_f": units * c_unit},
-                           "B": {"name": "C2", "top": "C2T", "bottom": "C2B", "units": units, "c_f": units * c_unit}},
+            "capacitors": capacitors,
             "dummy": {"top": "VSS", "bottom": "VSS"},
             "rows": rows,
             "ports": ["C1T", "C1B", "C2T", "C2B", "VSS"]}
@@ -121,15 +225,15 @@ def size_cmiller(c_pf: float = 2.0, side: int = 4, kit: str = "sky130A") -> dict
 
 def add_arguments(p: argparse.ArgumentParser) -> None:
     p.add_argument("--out", type=Path, required=True)
-    p.add_argument("--kit", default="sky130A")
+    p.add_argument("--main", type=Path, default=MAIN_SIZES, help=f"sizes file of scamp_main (default {MAIN_SIZES})")
 
 
 def run_inquad(args: argparse.Namespace, argv: list[str]) -> int:
-    return _write(args, argv, lambda: size_inquad())
+    return _write(args, argv, lambda: size_inquad(args.main))
 
 
 def run_cmiller(args: argparse.Namespace, argv: list[str]) -> int:
-    return _write(args, argv, lambda: size_cmiller(kit=args.kit))
+    return _write(args, argv, lambda: size_cmiller(args.main))
 
 
 def _write(args: argparse.Namespace, argv: list[str], make) -> int:

@@ -21,6 +21,8 @@ signoff/preamp.limits.toml.
     make layout-report    # centroids of scamp_inquad and the capacitors of scamp_cmiller: doc/scamp_matched.md,
                           # after `signoff run signoff/scamp.toml`, whose extraction it reads
     make rnet-crossings   # the same, with the crossings of signoff/scamp_crossings.toml run again (outside CI)
+    make main-report      # scamp_main over corners (gain, poles, quiescent currents, drive): doc/scamp_main.md
+    make main-crossings   # the same, with the crossings run again (outside CI)
 
 Each installs what it needs from PyPI first (`make install`: the package with numpy, scipy, sympy and pytest). The
 EDA tools (ngspice, Magic, netgen, KLayout, xschem, `signoff`) and the kit under $PDK_ROOT (default /opt/pdk) come
@@ -73,7 +75,7 @@ specification's ranges as corners, for the runs of each block's shortest bench o
 
 | folder | what |
 |---|---|
-| lizampsizer/ | the tool: `lizampsizer size rnet`, `lizampsizer size bias` and `lizampsizer size add` write design/scamp_rnet.sizes.json, design/scamp_bias.sizes.json and design/scamp_add.sizes.json, `lizampsizer predict` is the predict bench of signoff/scamp.toml (the AddAmp's zeros and gains against ngspice), `lizampsizer relations [--latex]` prints the paper's relations as lizampsizer/paper.py derives them from the node equations, and `lizampsizer lookup build` and `lizampsizer lookup get` build and read the gm/ID tables (lizampsizer/gmid.py) |
+| lizampsizer/ | the tool: `lizampsizer size rnet`, `lizampsizer size bias`, `lizampsizer size add` and `lizampsizer size main` write design/scamp_rnet.sizes.json, design/scamp_bias.sizes.json, design/scamp_add.sizes.json and design/scamp_main.sizes.json (`lizampsizer size inquad` and `lizampsizer size cmiller` take the matched cells' sizes from the last), `lizampsizer predict` is the predict bench of signoff/scamp.toml (the AddAmp's zeros and gains against ngspice), `lizampsizer relations [--latex]` prints the paper's relations as lizampsizer/paper.py derives them from the node equations, and `lizampsizer lookup build` and `lizampsizer lookup get` build and read the gm/ID tables (lizampsizer/gmid.py) |
 | design/ | sizes files, written by the tool and committed; schematic and layout both read them |
 | xschem/ | schematics, netlisted in batch into build/netlist/ |
 | layout/ | Magic Tcl device cells and klayout.db assembly into build/gds/ |

@@ -1,8 +1,10 @@
 # Benches
 
-The specification's benches, one plain ngspice deck each (deck names BENCH.FIGURE are fixed by the lock). None is
-written yet; each row that a missing bench feeds stands in signoff/pending. This page holds the rules each bench must
-keep when it is written, from the plan (section 5) and from its reviews (doc/design_review.rst).
+The specification's benches, one plain ngspice deck each (deck names BENCH.FIGURE are fixed by the lock). Of these,
+mainamp.sp is written; each row that a missing bench feeds stands in signoff/pending. This page holds the rules each
+bench must keep, from the plan (section 5) and from its reviews (doc/design_review.rst). The own benches of the
+cells (rnet_dc, bias_op, bias_start, add_cm, add_ol, main_op, main_drive, main_pz and the command benches) are
+listed in signoff/scamp.toml and reported in doc/.
 
 | bench | figure | rules it must keep |
 |---|---|---|

@@ -4,8 +4,8 @@ Written by `python3 -m lizampsizer.layout_report --out doc/scamp_matched.md` (li
 
 scamp_inquad holds the MainAmp's input quad, an n pair and a p pair. Each pair has fingers of side A (gate INP)
 and side B (gate INN) in two rows of a common-centroid order, with a dummy at each end of a row. scamp_cmiller
-holds the Miller capacitors C1 and C2 as MIM units in a checkerboard inside a ring of dummies. Both are drawn
-ahead of scamp_main, so their sizes are provisional.
+holds the Miller capacitors C1 and C2 as MIM units in a checkerboard inside a ring of dummies. Both take their
+sizes from design/scamp_main.sizes.json (devices MN1, MP1, CM1 and CM2).
 
 ## Input quad
 
@@ -42,12 +42,12 @@ holds the extracted wiring capacitance directly between the two plates' nets (th
 
 | capacitor | top, bottom | units | W x L (um) | MIM (pF) | sizes file (pF) | MIM against sizes | wiring (fF) | MIM and wiring (pF) |
 |---|---|---|---|---|---|---|---|---|
-| C1 | C1T, C1B | 8 | 11.03 x 11.03 | 1.9999 | 1.9999 | +0.000% | 88.98 | 2.0889 |
-| C2 | C2T, C2B | 8 | 11.03 x 11.03 | 1.9999 | 1.9999 | +0.000% | 88.66 | 2.0885 |
+| C1 | C1T, C1B | 8 | 19.44 x 19.44 | 6.1403 | 6.1403 | -0.000% | 264.81 | 6.4051 |
+| C2 | C2T, C2B | 8 | 19.44 x 19.44 | 6.1403 | 6.1403 | -0.000% | 264.47 | 6.4048 |
 
 The MIM sum of each capacitor must lie within 1% of the sizes file. The netlist also holds 20 dummy units with
 both plates on VSS. A simulation of the extracted netlist sees the MIM and the wiring together, and the wiring
-between the plates adds +4.45% to C1 and +4.43% to C2.
+between the plates adds +4.31% to C1 and +4.31% to C2.
 
 ## Checks
 

@@ -17,3 +17,4 @@
 | predict_pz_garbled.txt | a zero line that ngspice printed with a note written into it | the same runs |
 | predict_pz_missing.txt, predict_pz_none.txt | a zero without its conjugate, and a pz result with no zeros | written for the tests |
 | predict_add.sizes.json | a scamp_add sizes file with made-up model numbers per corner | written for the tests |
+| main_sizes.json | a scamp_main sizes file with made-up predictions per corner, for the report's tests | written for the tests |
