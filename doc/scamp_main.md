@@ -10,7 +10,7 @@ The p pair folds into the nfet sinks MB1 and MB2 at FB1 and FB2, and the n pair 
 
 VAN is set by the stacked nfet diodes MDN2 and MDN1, fed by four pfet bias units MBN, and VAP by the pfet diodes MDP2 and MDP1, fed by four nfet bias units MBP. The translinear loop VGS(MDN1) + VGS(MDN2) = VGS(MON) + VGS(MAN) and its pfet twin set the quiescent current of the output devices MOP and MON.
 
-The Miller capacitors are CM1 (8 units of 19.44 x 19.44 um) from GP to OUT and CM2 (8 units of 19.44 x 19.44 um) from GN to OUT. Each unit is a cap_mim_m3_1 with its top plate on the first net.
+The Miller capacitors are CM1 (8 units of 19.44 x 19.44 um) from GP to OUT and CM2 (8 units of 19.44 x 19.44 um) from GN to OUT. Each unit is a cap_mim_m3_1 with its top plate on the first net. The output devices' quiescent gate voltages leave the folds little room: GN sits one VGS of MON above VSS (0.75 V at ff), so the nfet fold is gain-boosted rather than cascoded deeper, and a large capacitor on its boosted node FB2 would make the booster loop ring. Cascoded Miller compensation through the top cascode at FT2 was tried first and gives a lightly damped pole pair near 2.5 MHz with 300 pF on OUT, so each capacitor runs from OUT straight to its output gate.
 
 MSP and MSN copy MOP and MON at 1/100 into ISP and ISN, where the over-current shutdown senses them through resistors of 10 kOhm to OUT. When SD is high, the inverter MIP and MIN drives SDB low, MSGP pulls GP to VDD and MSGN pulls GN to VSS, and MSAP and MSAN pull VAP to VDD and VAN to VSS. Every bench of this page holds SD at VSS.
 
