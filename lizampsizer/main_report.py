@@ -34,7 +34,7 @@ COMMAND = "make main-report"
 CROSSINGS_COMMAND = "make main-crossings"
 SIZE_COMMAND = f"lizampsizer size main --out {SIZES}"
 
-BENCHES = ("mainamp", "main_op", "main_drive", "main_pz")
+BENCHES = ("mainamp", "main_op", "main_drive", "main_pz", "main_cl")
 DECKS = {bench: REPO / "benches" / f"{bench}.sp" for bench in BENCHES}
 AMP_FIGURES = ("dc_gain_db", "sum_gain_db", "out_gain_db", "dc_phase_deg", "dc_servo_return", "gate_ratio",
                "gbw_hz")
@@ -47,10 +47,14 @@ DRIVE_FIGURES = tuple(f"{side}_{name}" for side in ("src", "snk")
 PZ_FIGURES = ("out_servo", "inn_servo", "out_held", "poles_found", "poles_confirmed", "zeros_found",
               "zeros_confirmed", "pole_search_complete", "zero_search_complete", "p1_hz", "unity_hz", "p2_hz",
               "p2_q", "p2_in_pz")
-BENCH_FIGURES = {"mainamp": AMP_FIGURES, "main_op": OP_FIGURES, "main_drive": DRIVE_FIGURES, "main_pz": PZ_FIGURES}
+CL_FIGURES = ("cl_gain_db", "cl_peak_db", "peaking", "cl_f3db_hz", "out_settled", "out_max", "out_before",
+              "overshoot_pct", "step_gain")
+BENCH_FIGURES = {"mainamp": AMP_FIGURES, "main_op": OP_FIGURES, "main_drive": DRIVE_FIGURES, "main_pz": PZ_FIGURES,
+                 "main_cl": CL_FIGURES}
 POSTED = ("main_pz",)
-# analyses of a run's deck: mainamp an ac, main_op and main_pz an op, main_drive two dc sweeps
-ANALYSES = {"mainamp": 1, "main_op": 1, "main_drive": 2, "main_pz": 1}
+# analyses of a run's deck: mainamp an ac, main_op and main_pz an op, main_drive two dc sweeps, main_cl an ac and
+# a tran
+ANALYSES = {"mainamp": 1, "main_op": 1, "main_drive": 2, "main_pz": 1, "main_cl": 2}
 CROSSINGS_HEADER = ["corner", "bench", "figure", "value"]
 
 PREDICTED_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -67,6 +71,11 @@ RAIL_MARGIN_V = 0.2
 LOAD_OHM = 1e3
 SENSE_OHM = 10e3
 SENSE_RATIO = 0.01
+CL_R4_OHM = 50e3
+CL_R3_OHM = 100e3
+CL_GAIN = 1 + CL_R4_OHM / CL_R3_OHM
+CL_READ_HZ = 100.0
+CL_STEP_V = 0.01
 
 # limits that the report judges
 MAIN_GAIN_MIN_DB = 90.0
@@ -589,6 +598,20 @@ def run_post(bench: str) -> int:
 
 # signoff sim
 
+# A meas of a maximum writes `name = value at= where`, which spice.parse_figures does not take.
+_LOGGED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*$")
+
+
+def logged_figures(log: str) -> dict[str, str]:
+    """Every `name = value` line of a log, with or without the place of a meas, later lines winning."""
+    found: dict[str, str] = {}
+    for line in log.splitlines():
+        m = _LOGGED.match(line)
+        if m:
+            found[m.group(1)] = m.group(2)
+    return found
+
+
 @dataclass
 class Run:
     bench: str
@@ -633,7 +656,7 @@ def run_bench(config: Path, bench: str, corner: dict, out: Path, *, root: Path =
     found = {}
     if error is None:
         texts = [log] + ([sim.log("post.log")[0]] if bench in POSTED else [])
-        found = {k: v for text in texts for k, v in spice.parse_figures(text).items() if k in BENCH_FIGURES[bench]}
+        found = {k: v for text in texts for k, v in logged_figures(text).items() if k in BENCH_FIGURES[bench]}
         try:
             logged = spice.numbers_of(found, BENCH_FIGURES[bench], f"{sim.where} (logs in {log_path.parent})")
         except spice.SpiceError as exc:
@@ -694,6 +717,7 @@ class Corner:
     op: dict[str, float]
     drive: dict[str, float]
     pz: dict[str, float]
+    cl: dict[str, float]
     predicted: dict[str, float] | None
 
 
@@ -706,6 +730,7 @@ def evaluate(results: dict[tuple[str, str], Run], corners: list[dict], sizes: di
         check_amp(amp, f"`{results[(name, 'mainamp')].command}`")
         rows.append(Corner(name, amp, figures_of(results[(name, "main_op")]),
                            figures_of(results[(name, "main_drive")]), figures_of(results[(name, "main_pz")]),
+                           figures_of(results[(name, "main_cl")]),
                            predictions(sizes, name, str(SIZES)) if sizes is not None else None))
     return rows
 
@@ -820,6 +845,16 @@ def _crossover_table(table: list[tuple[str, complex]], unity: float) -> list[str
     return lines
 
 
+def _closed_table(rows: list[Corner]) -> list[str]:
+    lines = [f"| corner | gain at {CL_READ_HZ:g} Hz (dB) | peaking (dB) | -3 dB (MHz) | overshoot (%) |",
+             "|---" * 5 + "|"]
+    for r in rows:
+        c = r.cl
+        lines.append(f"| {r.name} | {c['cl_gain_db']:.4f} | {c['peaking']:.3f} | {c['cl_f3db_hz'] / 1e6:.3f} |"
+                     f" {c['overshoot_pct']:.1f} |")
+    return lines
+
+
 def _current_table(rows: list[Corner]) -> list[str]:
     lines = ["| corner | MOP (uA) | MON (uA) | error | MAP (uA) | error | MAN (uA) | error | MFP (uA) | MFN (uA) |"
              " supply (uA) | error |", "|---" * 12 + "|"]
@@ -907,10 +942,11 @@ def render(corners: list[dict], rows: list[Corner], crossings: list[dict], cross
     tt_row = next(r for r in rows if r.name == "tt")
     caps = sizes["capacitors"]
     unconfirmed = sum(1 for r in roots if r.fitted is None)
+    decks = [str(DECKS[b].relative_to(REPO)) for b in BENCHES]
+    level_db = 20 * math.log10(CL_GAIN) - 3
     L = [
         f"Generated by `{COMMAND}` (python3 -m lizampsizer.main_report, lizampsizer/main_report.py, with the benches"
-        " benches/mainamp.sp, benches/main_op.sp, benches/main_drive.sp and benches/main_pz.sp) from"
-        f" {SIZES}. Do not edit it, run it again.",
+        f" {', '.join(decks[:-1])} and {decks[-1]}) from {SIZES}. Do not edit it, run it again.",
         "",
         "# scamp_main: the MainAmp",
         "",
@@ -985,6 +1021,7 @@ def render(corners: list[dict], rows: list[Corner], crossings: list[dict], cross
         f"| main_drive | benches/main_drive.sp | no servo, INP 0.1 V above and then below INN (VDD/2), OUT forced"
         " from 0 V to VDD in steps of 10 mV |",
         "| main_pz | benches/main_pz.sp | the servo's op, then pz and ac with INN and the bias lines held there |",
+        "| main_cl | benches/main_cl.sp | closed loop through R4 and R3, ac and a step on INP |",
         "",
         "The runs are `signoff sim CONFIG BENCH --corner NAME --schematic -j 1 --out"
         f" {RUNS}/STEM/NAME-BENCH`, with CONFIG {CONFIG} at the corners and {CROSSINGS_CONFIG} at the crossings"
@@ -1011,6 +1048,23 @@ def render(corners: list[dict], rows: list[Corner], crossings: list[dict], cross
         "",
         f"The Bode plot is drawn from the tt run of mainamp by `{COMMAND}` (lizampsizer/main_report.py). At tt"
         f" the gain passes 0 dB {_times(tt_crossings[0])}, the last time at {tt_crossings[1] / 1e6:.3g} MHz.",
+        "",
+        "## Closed MainAmp",
+        "",
+        f"main_cl closes scamp_main at a gain of 1 + R4/R3 = {CL_GAIN:g}, with R4 = {CL_R4_OHM / 1e3:g} kOhm from OUT"
+        f" to INN and R3 = {CL_R3_OHM / 1e3:g} kOhm from INN to REF, and drives INP from VDD/2 with an ac of 1 V from"
+        f" 10 Hz to 100 MHz and a step of {CL_STEP_V * 1e3:g} mV at 2 us (10 ns rise, transient to 30 us in 5 ns"
+        f" steps). The closed-loop gain is read at {CL_READ_HZ:g} Hz, and the peaking is the largest gain of the"
+        f" sweep less that reading. The -3 dB frequency is where the gain first falls through {level_db:.4f} dB,"
+        f" 3 dB under the ideal {20 * math.log10(CL_GAIN):.4f} dB. The overshoot is the peak of OUT between 2 and"
+        " 19 us over its value at 19 us, as a share of the step of OUT from 1.9 to 19 us.",
+        "",
+        "These figures gate nothing. The phase margin of this loop (row phase_margin) and its gain (row"
+        " main_cl_gain) are judged on the bench loop, which comes with the assembly.",
+        "",
+        f"Runs: {_runs('main_cl')}.",
+        "",
+        *_closed_table(every),
         "",
         "## Poles and zeros",
         "",
@@ -1110,8 +1164,9 @@ def render(corners: list[dict], rows: list[Corner], crossings: list[dict], cross
         " output quiescent current within 20 %. The same tests hold the drive of the sweep against an op at the"
         " same point (bench main_drive_op), the dominant pole against the 3 dB corner of mainamp, the GBW and the"
         " held unity-gain frequency against the gm of MN1 and MP1 into the Miller capacitors with the gain of the"
-        " output stage, the output-stage gain against the gm and gds of MOP and MON, and the currents at OUT"
-        " against each other.",
+        " output stage, the output-stage gain against the gm and gds of MOP and MON, the currents at OUT"
+        f" against each other, and at tt the closed-loop gain of main_cl at {CL_READ_HZ:g} Hz and its step gain"
+        f" against 1 + R4/R3 = {CL_GAIN:g} within 0.1 %.",
         "",
     ]
     return "\n".join(L)

@@ -32,7 +32,8 @@ def found(bench: str, **values) -> dict[str, str]:
 def corner(name: str, gain_db: float = 99.0, src_ma: float = 2.5, snk_ma: float = 2.5) -> mr.Corner:
     amp = {name: 1.0 for name in mr.AMP_FIGURES} | {"dc_gain_db": gain_db, "dc_phase_deg": 0.4}
     drive = {name: 1.0 for name in mr.DRIVE_FIGURES} | {"src_ma": src_ma, "snk_ma": snk_ma}
-    return mr.Corner(name, amp, {k: 1.0 for k in mr.OP_FIGURES}, drive, {k: 1.0 for k in mr.PZ_FIGURES}, None)
+    return mr.Corner(name, amp, {k: 1.0 for k in mr.OP_FIGURES}, drive, {k: 1.0 for k in mr.PZ_FIGURES},
+                     {k: 1.0 for k in mr.CL_FIGURES}, None)
 
 
 # figures and tables that fail
@@ -59,6 +60,52 @@ def test_meas_and_print_lines_of_a_log_read_and_a_garbled_one_fails():
         {"dc_gain_db": 98.55052, "gbw_hz": 1.01251e6, "i_mop_ua": 91.213}
     with pytest.raises(spice.SpiceError, match="gbw_hz = 1.012510e\\+0x6 is not a number"):
         spice.figures_of(log.replace("1.012510e+06", "1.012510e+0x6"), ("gbw_hz",), "log")
+
+
+MAIN_CL_LOG = """cl_gain_db          =  3.521798e+00
+cl_peak_db          =  3.596184e+00 at=  4.216965e+05
+peaking = 7.4386000000e-02
+cl_f3db_hz          =  1.250672e+06
+No. of Data Rows : 6020
+out_settled         =  1.665005e+00
+out_max             =  1.665930e+00 at=  2.582500e-06
+out_before          =  1.650005e+00
+overshoot_pct = 6.1666666667e+00
+step_gain = 1.5000000000e+00
+"""
+
+
+def test_main_cl_log_reads_with_the_place_of_a_maximum_and_a_garbled_or_missing_figure_fails():
+    figures = spice.numbers_of(mr.logged_figures(MAIN_CL_LOG), mr.CL_FIGURES, "log")
+    assert figures["cl_peak_db"] == 3.596184 and figures["out_max"] == 1.66593 and figures["step_gain"] == 1.5
+    with pytest.raises(spice.SpiceError, match="out_max = 1.66x5930e\\+00 is not a number"):
+        spice.numbers_of(mr.logged_figures(MAIN_CL_LOG.replace("1.665930e", "1.66x5930e")), mr.CL_FIGURES, "log")
+    with pytest.raises(spice.SpiceError, match="figure cl_f3db_hz missing"):
+        spice.numbers_of(mr.logged_figures(MAIN_CL_LOG.replace("cl_f3db_hz ", "cl_f3db ")), mr.CL_FIGURES, "log")
+    with pytest.raises(spice.SpiceError, match="figure cl_peak_db missing"):
+        spice.numbers_of(mr.logged_figures(MAIN_CL_LOG.replace("at=  4.2", "at 4.2")), mr.CL_FIGURES, "log")
+
+
+@pytest.mark.parametrize("name", mr.CL_FIGURES)
+def test_each_main_cl_figure_fails_garbled_or_missing(name):
+    run = mr.Run("main_cl", "ss_hot_3v0", "test run", found("main_cl", **{name: "nan"}), None)
+    with pytest.raises(mr.MainError, match=f"{name} = nan is not a number"):
+        mr.figures_of(run)
+    del run.found[name]
+    with pytest.raises(mr.MainError, match=f"{name} missing"):
+        mr.figures_of(run)
+
+
+def test_evaluate_fails_without_main_cl():
+    results = {("tt", b): mr.Run(b, "tt", f"run {b}", found(b), None) for b in mr.BENCHES}
+    results[("tt", "mainamp")].found.update(dc_phase_deg="0.4", dc_servo_return="0.001")
+    assert mr.evaluate(results, [{"name": "tt"}], None)[0].cl == {k: 1.0 for k in mr.CL_FIGURES}
+    results[("tt", "main_cl")] = mr.Run("main_cl", "tt", "run main_cl", {}, "exit code 2: no such vector")
+    with pytest.raises(mr.MainError, match="run main_cl`: exit code 2"):
+        mr.evaluate(results, [{"name": "tt"}], None)
+    del results[("tt", "main_cl")]
+    with pytest.raises(KeyError):
+        mr.evaluate(results, [{"name": "tt"}], None)
 
 
 def bode_text(f: np.ndarray, gain: np.ndarray) -> str:
@@ -286,9 +333,16 @@ def test_crossings_record_round_trip_and_faults(tmp_path):
     back = mr.read_crossings(path, mr.CROSSINGS_CONFIG, corners)
     assert back[("ss_hot_3v0", "mainamp")].found == found("mainamp")
     assert back[("ss_hot_3v0", "main_pz")].error == "pz failed"
+    assert back[("ss_hot_3v0", "main_cl")].found == found("main_cl")
     text = path.read_text()
+    without_cl = "".join(ln + "\n" for ln in text.splitlines() if ",main_cl," not in ln)
+    garbled_cl = text.replace("ss_hot_3v0,main_cl,overshoot_pct,1.0", "ss_hot_3v0,main_cl,overshoot_pct,6.1x")
+    assert garbled_cl != text
     for bad, match in ((text + "ss_hot_3v0,mainamp,gbw_hz,1.0\n", "gbw_hz stands twice"),
                        (text + "ss_hot_3v0,mainamp,src_ma,1.0\n", "src_ma is no figure of mainamp"),
+                       (text + "ss_hot_3v0,main_cl,gbw_hz,1.0\n", "gbw_hz is no figure of main_cl"),
+                       (without_cl, "no record of ss_hot_3v0, main_cl"),
+                       (garbled_cl, "overshoot_pct = 6.1x is not a number"),
                        (text + "tt,mainamp,gbw_hz,1.0\n", "tt, mainamp is no crossing and bench"),
                        (text + "ss_hot_3v0,main_pz,error,again\n", "has two errors")):
         path.write_text(bad)
@@ -431,6 +485,21 @@ def test_report_renders_from_the_fixture():
     assert "the least source current is 1.689 mA at ss_hot_3v0".lower() in text.lower()
     assert "passes 0 dB 3 times, the last time at 2.5 MHz" in text
     assert "--corner NAME" in text and "build/main_report/scamp_crossings/NAME-main_drive" in text
+    closed = text.index("## Closed MainAmp")
+    assert text.index("## Open loop") < closed < text.index("## Poles and zeros")
+    assert "These figures gate nothing." in text[closed:]
+    assert "| ss_hot_3v0 | 1.0000 | 1.000 | 0.000 | 1.0 |" in text[closed:text.index("## Poles and zeros")]
+    assert "benches/main_pz.sp and benches/main_cl.sp) from" in text
+
+
+def test_main_cl_deck_holds_the_conditions_that_the_page_gives():
+    deck = (REPO / "benches" / "main_cl.sp").read_text()
+    assert re.search(rf"^R4 out m {mr.CL_R4_OHM / 1e3:g}k$", deck, flags=re.MULTILINE)
+    assert re.search(rf"^R3 m ref {mr.CL_R3_OHM / 1e3:g}k$", deck, flags=re.MULTILINE)
+    assert f"find gain_db at={mr.CL_READ_HZ:g}\n" in deck
+    assert f"when gain_db={20 * math.log10(mr.CL_GAIN) - 3:.4f} fall=1\n" in deck
+    assert f"pulse({{vdd/2}} {{vdd/2+{mr.CL_STEP_V:g}}} 2u 10n 10n 20u 40u)" in deck
+    assert f"/ {mr.CL_STEP_V:g}\n" in deck and "ac dec 40 10 100Meg\n" in deck and "tran 5n 30u\n" in deck
 
 
 # the benches through signoff sim
@@ -537,6 +606,14 @@ def test_output_stage_gain_against_the_gm_and_gds_of_the_output_devices(simulate
     # GN follows GP by gate_ratio, and OUT sees the load in parallel with both drains
     hand = (op["gm_mop_us"] + amp["gate_ratio"] * op["gm_mon_us"]) / (1e6 / mr.LOAD_OHM + op["gds_out_us"])
     assert 10 ** (amp["out_gain_db"] / 20) == pytest.approx(hand, rel=0.10)
+
+
+def test_closed_loop_gain_and_step_gain_against_one_plus_r4_over_r3(simulated):
+    cl = mr.figures_of(simulated("main_cl", "tt"))
+    # 1 + 50k/100k = 1.5, 20 log10(1.5) = 3.5218 dB
+    assert 20 * math.log10(mr.CL_GAIN) == pytest.approx(3.5218, abs=5e-5)
+    assert 10 ** (cl["cl_gain_db"] / 20) == pytest.approx(1.5, rel=1e-3)
+    assert cl["step_gain"] == pytest.approx(1.5, rel=1e-3)
 
 
 def test_currents_at_out_add_up(simulated):

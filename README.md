@@ -21,7 +21,7 @@ signoff/preamp.limits.toml.
     make layout-report    # centroids of scamp_inquad and the capacitors of scamp_cmiller: doc/scamp_matched.md,
                           # after `signoff run signoff/scamp.toml`, whose extraction it reads
     make rnet-crossings   # the same, with the crossings of signoff/scamp_crossings.toml run again (outside CI)
-    make main-report      # scamp_main over corners (gain, poles, quiescent currents, drive): doc/scamp_main.md
+    make main-report      # scamp_main over corners (gain, poles, closed loop, quiescent currents, drive): doc/scamp_main.md
     make main-crossings   # the same, with the crossings run again (outside CI)
 
 Each installs what it needs from PyPI first (`make install`: the package with numpy, scipy, sympy and pytest). The
