@@ -66,6 +66,8 @@ TOP_L_UM, TOP_GM_ID = 4.0, 10.0
 # more gm/gds the further it sits from the triode edge, so the cascode is made wide enough to split it evenly at tt.
 TOP_SPLIT = 0.5
 BOTTOM_CASCODE = (10.0, 2.0, 4)
+# The booster's VGS sets FB, and GN sits only one VGS of the output nfet above VSS, so a short booster at a low
+# current density keeps the boosted cascode MNC2 0.1 V or more above Vdsat (it reached triode at sf with L = 1 um).
 BOOSTER = (10.0, 0.5, 4)
 CLASS_AB = {"nfet": (8.0, 1.0, 1), "pfet": (10.0, 1.0, 2)}
 OUTPUT_L_UM = 0.5
