@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import predict, runs, spice
+from .size import main as sizer
 
 REPO = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff/scamp.toml")
@@ -77,11 +78,18 @@ CL_GAIN = 1 + CL_R4_OHM / CL_R3_OHM
 CL_READ_HZ = 100.0
 CL_STEP_V = 0.01
 
-# limits that the report judges
-MAIN_GAIN_MIN_DB = 90.0
-PEAK_MA = 1.3
-HOLD_MARGIN = 0.3
-HOLD_MA = PEAK_MA * (1 + HOLD_MARGIN)
+# limits that the report judges: the specification's main_gain row, and the drive that the sizer holds
+def spec_min(row: str) -> float:
+    rows = [r for r in runs.load_toml(LIMITS).get("spec", []) if r.get("name") == row]
+    if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
+        raise runs.RunError(f"{LIMITS}: no single row {row} with a min")
+    return float(rows[0]["min"])
+
+
+MAIN_GAIN_MIN_DB = spec_min("main_gain")
+PEAK_MA = sizer.PEAK_A * 1e3
+HOLD_MARGIN = round(sizer.DRIVE_MARGIN - 1, 9)
+HOLD_MA = round(PEAK_MA * sizer.DRIVE_MARGIN, 9)
 
 # The DC gain stands only where its reading is flat: the dominant pole ten times above the reading or more, and
 # the servo returning under 1 % of the input.

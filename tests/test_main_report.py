@@ -621,3 +621,10 @@ def test_currents_at_out_add_up(simulated):
     into_out = op["i_mop_ua"] + op["isp_ua"] - op["i_mon_ua"] - op["isn_ua"]
     into_load = (op["out_v"] - VDD / 2) / mr.LOAD_OHM * 1e6
     assert into_out == pytest.approx(into_load, abs=1e-3 * op["i_mop_ua"])
+
+
+def test_limits_come_from_the_specification():
+    # the locked main_gain row and the sizer's 1.3 mA with 30 % margin
+    assert mr.MAIN_GAIN_MIN_DB == 90.0 and mr.HOLD_MA == 1.69
+    with pytest.raises(runs.RunError, match="no single row no_such_row with a min"):
+        mr.spec_min("no_such_row")
