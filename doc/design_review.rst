@@ -69,7 +69,7 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        ``tests/test_paper_spice.py::test_zeros_two_pole`` check the two-pole zeros at R2 = R1, 2 R1 and R1/2, and
        ``tests/test_paper.py::test_two_pole_zero_departs_from_eq9`` shows eq. 9 off by 12.7 % and 38 %. The fault
        swap_r1_r2_zero of signoff/scamp.toml is caught by
-       ``tests/test_paper.py::test_zero_one_pole_unequal_ratios_hand``. The predict bench (lizampsizer/predict.py)
+       ``tests/test_paper.py::test_zero_one_pole_unequal_ratios_hand``. The predict bench (lizampsizer/bench/predict.py)
        holds V0 by a DC servo for the op and INN at the servo's voltage for .pz and .ac, and takes the
        simulated zero that a rational fit of the .ac confirms (``tests/test_predict.py``). pred_zero/schematic is
        met at tt, ss and ff (13.0, 12.9 and 15.9 %, doc/scamp_add.md); the extracted row waits for the layout.

@@ -36,4 +36,4 @@ include layout/cmiller.mk
 # runs after the sign-off.
 .PHONY: layout-report
 layout-report:
-	$(CPUTIME) $(PYTHON) -m lizampsizer.layout_report --out doc/scamp_matched.md
+	$(CPUTIME) $(PYTHON) -m lizampsizer.report.layout --out doc/scamp_matched.md

@@ -147,7 +147,7 @@ def run_relations(args: argparse.Namespace, argv: list[str]) -> int:
 
 
 def run_predict(args: argparse.Namespace, argv: list[str]) -> int:
-    from . import predict
+    from .bench import predict
 
     return predict.run(args.sizes, args.rnet)
 

@@ -9,8 +9,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
-import resource
 import sys
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +18,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from . import runs, spice
+from .files import atomic_path
 
 KIT = "sky130A"
 DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -191,64 +190,10 @@ def table_from_raws(raws: list[dict[str, np.ndarray]], lengths=LENGTHS_UM, vsb=V
 
 
 def save_table(path: Path, tables: dict[str, np.ndarray], meta: dict, lengths=LENGTHS_UM, vsb=VSB) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial.npz")
-    np.savez_compressed(partial, L=np.array(lengths, float), VSB=np.array(vsb, float), VDS=vds_grid(),
-                        VGS=vgs_grid(), quantities=np.array(QUANTITIES), meta=np.array(json.dumps(meta)),
-                        **tables)
-    partial.replace(path)
-
-
-def sweep_command() -> int:
-    """The command bench: one ngspice run at the corner that signoff sets, its table in build/gmid/CORNER.npz."""
-    env = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in
-           ("header", "netlist", "dir", "corner", "process", "temp", "vdd", "res", "cap")}
-    missing = [key for key in ("header", "netlist", "dir", "corner") if not env[key]]
-    if missing:
-        print(f"gmid: SIGNOFF_{', SIGNOFF_'.join(k.upper() for k in missing)} not set: run through signoff sim",
-              file=sys.stderr)
-        return 2
-    header, netlist = Path(env["header"]), Path(env["netlist"])
-    for path in (header, netlist):
-        if not path.is_file():
-            print(f"gmid: {path} is missing", file=sys.stderr)
-            return 2
-    try:
-        deck = sweep_deck(header.resolve(), netlist.resolve())
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log, run_dir = spice.run_files(BENCH, deck, runs_dir=Path(env["dir"]))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.check_log(log, str(run_dir))
-        raws = [read_raw(run_dir / f"sweep_{j}.raw") for j in range(len(VSB))]
-        tables = table_from_raws(raws)
-        unit_tables = table_from_raws(raws, UNIT_LENGTHS_UM, instance=_unit_instance)
-    except (spice.SpiceError, TableError) as exc:
-        print(f"gmid: {exc}", file=sys.stderr)
-        return 1
-    meta = {"format": FORMAT, "kit": KIT, "devices": DEVICES, "width_um": WIDTH_UM,
-            "corner": env["corner"], "process": env["process"], "temp": _float_or_none(env["temp"]),
-            "vdd": _float_or_none(env["vdd"]), "res": env["res"], "cap": env["cap"],
-            "header": [ln for ln in header.read_text().splitlines() if ln.strip()],
-            "ngspice": spice.ngspice_version()}
-    unit_meta = {key: value for key, value in meta.items() if key != "width_um"}
-    unit_meta.update(widths_um=UNIT_WIDTHS_UM, units=True)
-    path, unit_path = table_path(env["corner"]), units_path(env["corner"])
-    save_table(path, tables, meta)
-    save_table(unit_path, unit_tables, unit_meta, lengths=UNIT_LENGTHS_UM)
-    # the raw files are ten times the table; nothing reads them again
-    for raw in run_dir.glob("sweep_*.raw"):
-        raw.unlink()
-    table, units = Table.load(path), load_units_file(unit_path, env["corner"])
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"points = {tables['nfet'][0].size}")
-    print(f"unit_points = {unit_tables['nfet'][0].size}")
-    print(f"ngspice_cpu_s = {cpu:.2f}")
-    for kind in DEVICES:
-        vth = table.lookup(kind, "vth", L=1.0, VDS=1.0, VSB=0.0, VGS=1.2)
-        print(f"{kind}_vth_l1 = {vth:.6g}")
-        unit_vth = units.lookup(kind, "vth", L=2.0, VDS=1.0, VSB=0.0, VGS=1.2)
-        print(f"{kind}_unit_vth_l2 = {unit_vth:.6g}")
-    return 0
+    with atomic_path(path) as partial:
+        np.savez_compressed(partial, L=np.array(lengths, float), VSB=np.array(vsb, float), VDS=vds_grid(),
+                            VGS=vgs_grid(), quantities=np.array(QUANTITIES), meta=np.array(json.dumps(meta)),
+                            **tables)
 
 
 def _float_or_none(text: str | None) -> float | None:
@@ -689,10 +634,11 @@ def write_subset(source: Path, out: Path, *, lengths, vsb, vds, made_by: str) ->
         picks.append(index)
     arrays = {kind: table.devices[kind][:, picks[0]][:, :, picks[1]][:, :, :, picks[2]] for kind in DEVICES}
     meta = dict(table.meta, made_by=made_by, cut_from=str(source))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    np.savez_compressed(out, L=table.axes[0][picks[0]], VSB=table.axes[1][picks[1]], VDS=table.axes[2][picks[2]],
-                        VGS=table.axes[3], quantities=np.array(QUANTITIES), meta=np.array(json.dumps(meta)),
-                        **{kind: array.astype(np.float32) for kind, array in arrays.items()})
+    with atomic_path(out) as partial:
+        np.savez_compressed(partial, L=table.axes[0][picks[0]], VSB=table.axes[1][picks[1]],
+                            VDS=table.axes[2][picks[2]], VGS=table.axes[3], quantities=np.array(QUANTITIES),
+                            meta=np.array(json.dumps(meta)),
+                            **{kind: array.astype(np.float32) for kind, array in arrays.items()})
 
 
 UNIT_FIXTURE_GRID = {"lengths": UNIT_LENGTHS_UM, "vsb": (0.0, 0.5), "vds": (0.2, 0.3, 0.4, 0.5, 1.6, 1.7)}
@@ -700,13 +646,10 @@ UNIT_FIXTURE_GRID = {"lengths": UNIT_LENGTHS_UM, "vsb": (0.0, 0.5), "vds": (0.2,
 
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m lizampsizer.gmid")
-    p.add_argument("mode", choices=["sweep", "unit-fixture"],
-                   help="sweep: the command bench that signoff sim runs; unit-fixture: cut the tests' unit table")
+    p.add_argument("mode", choices=["unit-fixture"], help="unit-fixture: cut the tests' unit table")
     p.add_argument("--source", default="build/gmid/tt_units.npz", help="unit table to cut (unit-fixture)")
     p.add_argument("--out", default="tests/cases/gmid/tt_units.npz", help="fixture to write (unit-fixture)")
     args = p.parse_args(argv)
-    if args.mode == "sweep":
-        return sweep_command()
     made_by = "python3 -m lizampsizer.gmid " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
         load_units_file(Path(args.source))

@@ -6,17 +6,16 @@ A_vt in mV um and A_beta in % um, W and L in um.
 
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import gmid, runs, spice
+from .files import write_atomic
 
 KIT = "sky130A"
 FORMAT = 1
@@ -216,51 +215,6 @@ def _run(name: str, deck: str, run_dir: Path) -> dict[str, np.ndarray]:
     return raw
 
 
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
-
-
-def fit_command() -> int:
-    """The gmid_mismatch bench: one run of every size, its coefficients in the run folder (build keeps sample 1)."""
-    try:
-        header, netlist, run_dir, text = _bench_inputs(FIT_BENCH)
-        devices = fit_from_raw(_run("fit", fit_deck(header, netlist), run_dir))
-    except (MismatchError, spice.SpiceError) as exc:
-        print(f"mismatch: {exc}", file=sys.stderr)
-        return 1
-    seed_text = os.environ.get("SIGNOFF_SEED")
-    seed = int(seed_text) if seed_text and seed_text.isdigit() else header_seed(text)
-    result = {"format": FORMAT, "kit": KIT, "corner": os.environ.get("SIGNOFF_CORNER") or "tt", "seed": seed,
-              "instances_per_size": INSTANCES, "devices": devices, "ngspice": spice.ngspice_version(),
-              "header": [ln for ln in text.splitlines() if ln.strip()]}
-    record = json.dumps(result, indent=1) + "\n"
-    write_atomic(run_dir / "mismatch.json", record)
-
-    for kind, fit in devices.items():
-        print(f"{kind}_a_vt_mv_um = {fit['A_vt_mV_um']:.4g}")
-        print(f"{kind}_a_beta_pct_um = {fit['A_beta_pct_um']:.4g}")
-        for row in fit["sizes"]:
-            size = f"w{row['w_um']:g}_l{row['l_um']:g}".replace(".", "p")
-            print(f"{kind}_sigma_vt_mv_{size} = {row['sigma_vt_mV']:.4g}")
-    return 0
-
-
-def pairs_command() -> int:
-    """The gmid_pairs bench: sigma of VGS1 - VGS2 over diode-connected pairs, printed only."""
-    try:
-        header, netlist, run_dir, _ = _bench_inputs(PAIRS_BENCH)
-        figures = pairs_from_raw(_run("pairs", pairs_deck(header, netlist), run_dir))
-    except (MismatchError, spice.SpiceError) as exc:
-        print(f"mismatch: {exc}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 # reading the coefficients
 def load(path: Path | None = None, *, kit: str = KIT) -> dict:
     """The fitted coefficients, checked; MismatchError naming the file and how to build it."""
@@ -318,14 +272,3 @@ def build(root: Path | None = None, *, config: Path = CONFIG, out: Path = Path("
     write_atomic(path, first.read_text())
     return path
 
-
-def main(argv: list[str] | None = None) -> int:
-    p = argparse.ArgumentParser(prog="python3 -m lizampsizer.mismatch")
-    p.add_argument("mode", choices=["fit", "pairs"],
-                   help=f"fit: the {FIT_BENCH} bench; pairs: the {PAIRS_BENCH} bench (both run by signoff sim)")
-    args = p.parse_args(argv)
-    return fit_command() if args.mode == "fit" else pairs_command()
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lizampsizer import add_doc
+from lizampsizer.report import add_doc
 
 REPO = Path(__file__).resolve().parents[1]
 

@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from lizampsizer import add_report as ar
+from lizampsizer.bench import add_post as ap
+from lizampsizer.report import add as ar
 from lizampsizer import runs
-from lizampsizer.size.matched import mim_capacitance, mim_coefficients
+from lizampsizer.kit import mim_capacitance, mim_coefficients
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -31,8 +32,8 @@ def test_handover_of_a_small_table():
     gm_n = np.array([0.0, 1.0, 3.0, 6.0, 8.0])
     gm_p = np.array([8.0, 6.0, 4.0, 2.0, 0.0])
     # gm_n - gm_p is -1 at 0.7 V and +4 at 0.8 V, so zero at 0.7 + 0.1 * 1 / 5
-    assert ar.handover(inputs, gm_n, gm_p) == pytest.approx(0.72, abs=1e-12)
-    spread, least, greatest = ar.gm_window(inputs, gm_n + gm_p, 0.6, 0.9)
+    assert ap.handover(inputs, gm_n, gm_p) == pytest.approx(0.72, abs=1e-12)
+    spread, least, greatest = ap.gm_window(inputs, gm_n + gm_p, 0.6, 0.9)
     # totals 7, 7, 8, 8 from 0.6 V: 8 / 7 - 1
     assert spread == pytest.approx(1 / 7, abs=1e-12)
     assert least == (7.0, 0.6)
@@ -43,14 +44,14 @@ def test_handover_of_a_small_table():
 def test_least_and_greatest_pick_in_both_orders(order):
     inputs = np.array([0.2, 0.3, 0.4, 0.5, 0.6])
     total = np.array([9.0, 10.0, 12.0, 11.0, 13.0])[::order]
-    spread, least, greatest = ar.gm_window(inputs, total, 0.2, 0.6)
+    spread, least, greatest = ap.gm_window(inputs, total, 0.2, 0.6)
     assert spread == pytest.approx(13 / 9 - 1)
     assert least == (9.0, 0.2 if order == 1 else 0.6)
     assert greatest == (13.0, 0.6 if order == 1 else 0.2)
 
 
 def test_whole_sweep_figures():
-    figs = ar.cm_figures(cm_table(), VDD)
+    figs = ap.cm_figures(cm_table(), VDD)
     # gm_n = gm_p where gm_n is 10 / 1.9 uS, so exp(-(x - 1.6) / 0.05) = 0.9
     assert figs["centre_v"] == pytest.approx(1.6 + 0.05 * math.log(1 / 0.9), abs=1e-3)
     assert figs["centre_ref_mv"] == pytest.approx(1e3 * (figs["centre_v"] - VDD / 2))
@@ -66,12 +67,12 @@ def test_no_crossing_fails():
     table[:, 2] = table[:, 1] + 1e-6
     table[:, 3] = table[:, 1] + table[:, 2]
     with pytest.raises(ar.AddError, match="cross 0 times"):
-        ar.cm_figures(table, VDD)
+        ap.cm_figures(table, VDD)
 
 
 def test_truncated_sweep_fails():
     with pytest.raises(ar.AddError, match="sweep from 0.1 to 2 V"):
-        ar.cm_figures(cm_table(last=2.0), VDD)
+        ap.cm_figures(cm_table(last=2.0), VDD)
     f = np.logspace(-3, 6, 181)
     with pytest.raises(ar.AddError, match="sweep from"):
         ar.ol_gain(np.column_stack([f, np.ones_like(f), np.zeros_like(f)]))
@@ -80,7 +81,7 @@ def test_truncated_sweep_fails():
 def test_garbled_number_fails():
     text = "v-sweep gm_n gm_p gm_total follow_error\n0.1 1e-6 2e-6 3e-6 0\n0.11 1e-6 2.0x-6 3e-6 0\n"
     with pytest.raises(ar.AddError, match="line 3: .* not a row of numbers"):
-        ar.read_wrdata(text, ar.CM_COLUMNS, "test")
+        ar.read_wrdata(text, ap.CM_COLUMNS, "test")
     run = ar.Run("add_ol", "tt", "test run", {f: "1.0" for f in ar.BENCH_FIGURES["add_ol"]}, None)
     run.found["gbw_hz"] = "2.1e+0x5"
     with pytest.raises(ar.AddError, match="gbw_hz = 2.1e\\+0x5 is not a number"):
@@ -100,7 +101,7 @@ def three_poles(f, gain, poles):
 @pytest.mark.parametrize("poles, stable", [((10.0, 1e6, 3e6), True), ((10.0, 3e4, 3e4), False)])
 def test_unwrapped_phase_margin(poles, stable):
     f = np.logspace(-3, 8, 11 * 200 + 1)
-    figs = ar.ol_figures(f, three_poles(f, 1e4, poles))
+    figs = ap.ol_figures(f, three_poles(f, 1e4, poles))
     unity = brentq(lambda x: abs(three_poles([x], 1e4, poles)[0]) - 1, 1e3, 1e7)
     hand = 180 - sum(math.degrees(math.atan(unity / p)) for p in poles)
     assert figs["gbw_hz"] == pytest.approx(unity, rel=1e-3)

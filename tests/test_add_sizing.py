@@ -56,19 +56,6 @@ def test_step_sigma_bad_input(args):
         add.step_sigma(*args)
 
 
-# the kit's MIM coefficients at each cap corner
-@pytest.mark.parametrize("cap, ca, dw", [("nom", 2.0e-15, 0.15), ("high", 2.23e-15, 0.245), ("low", 1.78e-15, 0.055)])
-def test_mim_coefficients(cap, ca, dw):
-    got = add.mim_coefficients(cap)
-    assert got["ca_f_per_um2"] == pytest.approx(ca, rel=1e-9)
-    assert got["dw_um"] == pytest.approx(dw, rel=1e-9)
-
-
-def test_mim_coefficients_bad_corner():
-    with pytest.raises(add.SizingError, match="'typical' is not nom, high or low"):
-        add.mim_coefficients("typical")
-
-
 # the sizes file
 def test_sizes_file_devices(sizes):
     dev = sizes["devices"]

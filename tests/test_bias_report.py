@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from lizampsizer import benches_bias as bb
-from lizampsizer import bias_report as br
+from lizampsizer.bench import bias_tc as bb
+from lizampsizer.report import bias as br
 from lizampsizer import runs, spice
 
 REPO = Path(__file__).resolve().parents[1]
@@ -242,7 +242,7 @@ def test_tc_deck_shares_op_body():
 def test_tc_bench_outside_signoff_fails(monkeypatch):
     for key in ("HEADER", "NETLIST", "DIR", "TEMP"):
         monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
-    assert bb.main(["tc"]) != 0
+    assert bb.main([]) != 0
 
 
 # decks against the sizes file

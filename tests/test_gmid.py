@@ -219,7 +219,7 @@ def test_sweep_off_grid_fails():
 
 def test_sweep_command_outside_signoff_fails():
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    proc = subprocess.run([sys.executable, "-m", "lizampsizer.gmid", "sweep"], capture_output=True, text=True,
+    proc = subprocess.run([sys.executable, "-m", "lizampsizer.bench.gmid_sweep"], capture_output=True, text=True,
                           env=env, cwd=REPO)
     assert proc.returncode == 2 and "run through signoff sim" in proc.stderr
 

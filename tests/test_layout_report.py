@@ -5,7 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lizampsizer import layout_report as lr
+from lizampsizer.report import layout as lr
+from lizampsizer import kit as kit_facts
 from lizampsizer.size import matched
 
 REPO = Path(__file__).resolve().parents[1]
@@ -180,15 +181,15 @@ CMILLER_CASE = {"cell": "scamp_cmiller", "device": matched.MIM, "dummy": ("VSS",
 
 @pytest.fixture(scope="module")
 def kit():
-    return matched.mim_coefficients("sky130A")
+    return kit_facts.mim_coefficients(kit="sky130A")
 
 
 def test_unit_capacitance_by_hand(kit):
     """11.03 x 11.03 um: 2e-15 F/um2 x (11.03 + 0.15)^2 um2 = 2e-15 x 124.9924 = 0.2499848 pF."""
     assert kit == {"ca_f_per_um2": 2e-15, "dw_um": pytest.approx(0.15)}
-    assert matched.mim_capacitance(11.03, 11.03, kit) == pytest.approx(0.2499848e-12, rel=1e-3)
+    assert kit_facts.mim_capacitance(11.03, 11.03, kit) == pytest.approx(0.2499848e-12, rel=1e-3)
     # unequal sides: 2e-15 x 7.0 x 10.0 = 0.14 pF
-    assert matched.mim_capacitance(6.85, 9.85, kit) == pytest.approx(0.14e-12, rel=1e-3)
+    assert kit_facts.mim_capacitance(6.85, 9.85, kit) == pytest.approx(0.14e-12, rel=1e-3)
 
 
 def test_case_netlist_by_hand(kit):
@@ -292,6 +293,6 @@ def test_report_command_on_cases(tmp_path):
     assert lr.main(["--out", str(out), "--gds", str(gds), "--inquad-sizes", str(sizes), "--netlist", str(netlist),
                     "--cmiller-sizes", str(cmiller)]) == 0
     page = out.read_text()
-    assert page.splitlines()[0].startswith("Written by `python3 -m lizampsizer.layout_report --out ")
+    assert page.splitlines()[0].startswith("Written by `python3 -m lizampsizer.report.layout --out ")
     assert "| n | +0.0 | +0.0 | 4 | passes |" in page
     assert "| C1 | C1T, C1B | 3 | 11.03 x 11.03 | 0.7500 | 0.7500 | -0.006% | 0.42 | 0.7504 |" in page

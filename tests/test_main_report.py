@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from lizampsizer import main_report as mr
+from lizampsizer.bench import main_pz as mp
+from lizampsizer.report import main as mr
 from lizampsizer import runs, spice
-from lizampsizer.size.matched import mim_capacitance, mim_coefficients
+from lizampsizer.kit import mim_capacitance, mim_coefficients
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -160,7 +161,7 @@ def test_corner_and_crossings_of_a_one_pole_table_by_hand():
 
 def test_pz_roots_read_and_fail():
     text = "pole(1) = -8.8e+01,0.0e+00\npole(2) = -6.3e+06,6.3e+07\npole(3) = -6.3e+06,-6.3e+07\n"
-    poles = mr.pz_roots(text, "pole", "pz")
+    poles = mp.pz_roots(text, "pole", "pz")
     assert poles[1] == complex(-6.3e6, 6.3e7)
     for bad, match in (("pole(1) = -8.8e+01,0.0e+00\npole(3) = -1e3,0\n", r"pole\(3\) follows pole\(1\)"),
                        ("pole(1) = -8.8e+01,0.0e+00\npole(2) = -1e3,2e3\n", "has no conjugate"),
@@ -170,14 +171,14 @@ def test_pz_roots_read_and_fail():
                        ("pole(1) = nan,0.0e+00\n", "not finite"),
                        ("\n", "no poles")):
         with pytest.raises(mr.MainError, match=match):
-            mr.pz_roots(bad, "pole", "pz")
+            mp.pz_roots(bad, "pole", "pz")
 
 
 def test_root_and_crossover_tables_read_back_and_fail_when_garbled():
     table = [mr.Root("pole", complex(-88.0, 0), "confirmed", complex(-88.1, 0)),
              mr.Root("pole", complex(-6e6, 6e7), "unconfirmed", None),
              mr.Root("zero", complex(-3e7, 0), "doublet", complex(-3.01e7, 0))]
-    lines = ["out_held = 1.65", *mr.root_lines(table), *mr.crossover_lines(np.array([-3e7]), np.array([-88.0])),
+    lines = ["out_held = 1.65", *mp.root_lines(table), *mp.crossover_lines(np.array([-3e7]), np.array([-88.0])),
              "p1_hz = 14"]
     back = mr.read_root_lines("\n".join(lines), "log")
     assert [(r.kind, r.status) for r in back] == [(r.kind, r.status) for r in table]
@@ -190,9 +191,9 @@ def test_root_and_crossover_tables_read_back_and_fail_when_garbled():
     with pytest.raises(mr.MainError, match="0 root tables"):
         mr.read_root_lines("p1_hz = 14\n", "log")
     with pytest.raises(mr.MainError, match="0 crossover tables"):
-        mr.read_crossover_lines("\n".join(mr.root_lines(table)), "log")
+        mr.read_crossover_lines("\n".join(mp.root_lines(table)), "log")
     with pytest.raises(mr.MainError, match="not a number"):
-        mr.read_crossover_lines(f"{mr.CROSSOVER_TABLE_HEAD}\npole -1.4e+0x 0\n", "log")
+        mr.read_crossover_lines(f"{mp.CROSSOVER_TABLE_HEAD}\npole -1.4e+0x 0\n", "log")
 
 
 RUN_DECK = """* run at tt, 3.3 V, 27 C
@@ -206,13 +207,13 @@ Vdd vdd 0 {vdd}
 
 
 def test_held_header_takes_the_corner_lines_and_fails_without_the_cells():
-    header = mr.held_header(RUN_DECK, Path("/run"), "run.sp")
+    header = mp.held_header(RUN_DECK, Path("/run"), "run.sp")
     assert header.splitlines() == [".param MC_MM_SWITCH=0", ".include /kit/models.spice", ".temp 27",
                                    ".param vdd=3.3", ".include /run/cells.spice"]
     with pytest.raises(mr.MainError, match="0 lines `.include cells.spice`"):
-        mr.held_header(RUN_DECK.replace(".include cells.spice\n", ""), Path("/run"), "run.sp")
+        mp.held_header(RUN_DECK.replace(".include cells.spice\n", ""), Path("/run"), "run.sp")
     with pytest.raises(mr.MainError, match="2 lines `.include cells.spice`"):
-        mr.held_header(RUN_DECK + ".include cells.spice\n", Path("/run"), "run.sp")
+        mp.held_header(RUN_DECK + ".include cells.spice\n", Path("/run"), "run.sp")
 
 
 SERVO_PRINT = """inn = 1.500002431355e+00
@@ -231,42 +232,42 @@ xmain.van = 2.3e+00
 
 
 def test_held_nodes_take_scamp_main_and_the_output_and_fail_without_them():
-    nodes = mr.held_nodes(SERVO_PRINT, "print all")
+    nodes = mp.held_nodes(SERVO_PRINT, "print all")
     assert list(nodes) == ["out", "isp", "isn", "xmain.gn", "xmain.gp", "xmain.l1", "xmain.l2", "xmain.van"]
     assert nodes["xmain.gp"] == 1.802649234509
-    lines = mr.nodeset_lines(nodes).splitlines()
+    lines = mp.nodeset_lines(nodes).splitlines()
     assert lines[0] == ".nodeset v(out)=1.500002431355e+00 v(isp)=1.520433493390e+00 v(isn)=1.485322852841e+00" \
         " v(xmain.gn)=9.903616468440e-01"
     assert len(lines) == 2 and lines[1].startswith("+ v(xmain.gp)=")
     with pytest.raises(mr.MainError, match="no voltage of out"):
-        mr.held_nodes(SERVO_PRINT.replace("out =", "outx ="), "print all")
+        mp.held_nodes(SERVO_PRINT.replace("out =", "outx ="), "print all")
     with pytest.raises(mr.MainError, match="no voltage of the nodes of xmain"):
-        mr.held_nodes("out = 1.5\nisp = 1.52\nisn = 1.48\n", "print all")
+        mp.held_nodes("out = 1.5\nisp = 1.52\nisn = 1.48\n", "print all")
     with pytest.raises(spice.SpiceError, match="xmain.l1 = 2.0x is not a number"):
-        mr.held_nodes(SERVO_PRINT.replace("2.0e+00", "2.0x"), "print all")
+        mp.held_nodes(SERVO_PRINT.replace("2.0e+00", "2.0x"), "print all")
 
 
 def test_held_deck_holds_inn_and_every_bias_line_and_leaves_out_scamp_bias():
-    servo = {name: 1.0 + k / 10 for k, name in enumerate(mr.SERVO_VALUES)}
-    nodes = mr.held_nodes(SERVO_PRINT, "print all")
-    deck = mr.held_deck(".include /run/cells.spice\n", servo, nodes, "pol")
+    servo = {name: 1.0 + k / 10 for k, name in enumerate(mp.SERVO_VALUES)}
+    nodes = mp.held_nodes(SERVO_PRINT, "print all")
+    deck = mp.held_deck(".include /run/cells.spice\n", servo, nodes, "pol")
     assert f"Vinn inn 0 dc {servo['inn_servo']:.12e}" in deck
-    for net in mr.HELD_NETS:
+    for net in mp.HELD_NETS:
         assert f"V{net} {net} 0 dc {servo[f'{net}_servo']:.12e}" in deck
     assert "scamp_bias" not in deck and "pz inp 0 out 0 vol pol" in deck and "\n.nodeset v(out)=" in deck
-    assert "pz inp 0 out 0 vol zer" in mr.held_deck("", servo, nodes, "zer")
+    assert "pz inp 0 out 0 vol zer" in mp.held_deck("", servo, nodes, "zer")
     del servo["vbpo_servo"]
     with pytest.raises(KeyError):
-        mr.held_deck("", servo, nodes, "pol")
+        mp.held_deck("", servo, nodes, "pol")
 
 
 def test_search_that_gives_up_is_read_and_other_faults_fail():
-    assert mr.check_search("Doing analysis at TEMP = 27\n", "log")
-    assert not mr.check_search("Warning: Pole-zero iteration limit reached; giving up after 427 trials\n", "log")
+    assert mp.check_search("Doing analysis at TEMP = 27\n", "log")
+    assert not mp.check_search("Warning: Pole-zero iteration limit reached; giving up after 427 trials\n", "log")
     with pytest.raises(spice.SpiceError, match="converging to numerical aberrations"):
-        mr.check_search("Warning: Pole-zero converging to numerical aberrations\n", "log")
+        mp.check_search("Warning: Pole-zero converging to numerical aberrations\n", "log")
     with pytest.raises(spice.SpiceError, match="Error: singular matrix"):
-        mr.check_search("Error: singular matrix\n", "log")
+        mp.check_search("Error: singular matrix\n", "log")
 
 
 # sizes file
@@ -419,40 +420,40 @@ def test_confirm_keeps_the_true_roots_among_spurious_ones(order):
     response, poles, zeros = made_up()
     spurious = [-86.0, -30.0, 55.0, -5.5e7, -7.0e7]
     pz = {"pole": np.array((poles + spurious)[::order], dtype=complex), "zero": np.array(zeros, dtype=complex)}
-    table = mr.confirm(pz, W, response)
+    table = mp.confirm(pz, W, response)
     confirmed = {(r.kind, r.value) for r in table if r.status == "confirmed"}
     assert confirmed == {("pole", -88.0), ("pole", PAIR), ("zero", -3e7)}
     assert {r.value for r in table if r.status == "unconfirmed"} == set(map(complex, spurious))
-    assert mr.dominant_pole(table, "made up") == -88.0
+    assert mp.dominant_pole(table, "made up") == -88.0
 
 
 def test_confirm_marks_a_doublet_and_leaves_the_ends_outside():
     response = transfer(W, [-1.05e5], [-88.0, -1e5, -4e7])
-    table = mr.confirm({"pole": np.array([-88.0, -1e5, -4e7, -1e-3 * 2 * np.pi]), "zero": np.array([-1.05e5])},
+    table = mp.confirm({"pole": np.array([-88.0, -1e5, -4e7, -1e-3 * 2 * np.pi]), "zero": np.array([-1.05e5])},
                        W, response)
     status = {(r.kind, round(abs(r.value))): r.status for r in table}
     assert status[("pole", 100000)] == "doublet" and status[("zero", 105000)] == "doublet"
     assert status[("pole", 88)] == "confirmed" and status[("pole", 40000000)] == "confirmed"
     assert status[("pole", 0)] == "outside"
     with pytest.raises(mr.MainError, match="confirms no pz pole"):
-        mr.dominant_pole([r for r in table if r.value != -88.0 and r.value != -4e7], "made up")
+        mp.dominant_pole([r for r in table if r.value != -88.0 and r.value != -4e7], "made up")
 
 
 def test_crossover_fit_finds_the_pair_past_the_gbw():
     response, _, _ = made_up()
-    zeros, poles, unity = mr.crossover_fit(W, response, "made up")
+    zeros, poles, unity = mp.crossover_fit(W, response, "made up")
     hand = brentq(lambda w: abs(transfer([w], [-3e7], [-88.0, PAIR, PAIR.conjugate()])[0]) - 1, 1e6, 1e8)
     assert unity == pytest.approx(hand, rel=1e-3)
-    p2 = mr.second_pole(zeros, poles, unity, "made up")
+    p2 = mp.second_pole(zeros, poles, unity, "made up")
     assert p2 == pytest.approx(PAIR, rel=1e-4)
 
 
 def test_second_pole_passes_over_a_doublet():
     zeros = np.array([-1.02e7, 3e9])
     poles = np.array([-88.0, -1e7, PAIR])
-    assert mr.second_pole(zeros, poles, 8.8e6, "made up") == PAIR
+    assert mp.second_pole(zeros, poles, 8.8e6, "made up") == PAIR
     with pytest.raises(mr.MainError, match="no pole above"):
-        mr.second_pole(zeros, poles[:2], 8.8e6, "made up")
+        mp.second_pole(zeros, poles[:2], 8.8e6, "made up")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -460,9 +461,9 @@ def test_second_pole_leaves_a_zero_to_the_pole_it_cancels(order):
     # the zero sits 6 % above the second pole and 0.06 % from the third, which it cancels (ff_res_high's fit)
     zeros = np.array([-1.69895e6, complex(1.4e7, 1.07e7)]) * 2 * np.pi
     poles = np.array([-14.3, -1.600064e6, -1.697927e6, -3.46e7][::order]) * 2 * np.pi
-    assert mr.second_pole(zeros, poles, 2 * np.pi * 6.2e5, "made up") == pytest.approx(-2 * np.pi * 1.600064e6)
-    assert mr.in_doublet(complex(poles[::order][2]), poles, zeros)
-    assert not mr.in_doublet(complex(poles[::order][1]), poles, zeros)
+    assert mp.second_pole(zeros, poles, 2 * np.pi * 6.2e5, "made up") == pytest.approx(-2 * np.pi * 1.600064e6)
+    assert mp.in_doublet(complex(poles[::order][2]), poles, zeros)
+    assert not mp.in_doublet(complex(poles[::order][1]), poles, zeros)
 
 
 # the page

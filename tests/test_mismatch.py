@@ -119,7 +119,7 @@ def test_fit_refuses_without_mismatch(fitted, tmp_path, edit, says):
     before = path.read_bytes()
     env = dict(os.environ, SIGNOFF_HEADER=str(changed), SIGNOFF_NETLIST=str(REPO / "benches/gmid_devices.spice"),
                SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_SEED="1")
-    proc = subprocess.run([sys.executable, "-m", "lizampsizer.mismatch", "fit"], cwd=REPO, env=env,
+    proc = subprocess.run([sys.executable, "-m", "lizampsizer.bench.mismatch_fit", "fit"], cwd=REPO, env=env,
                           capture_output=True, text=True, timeout=120)
     assert proc.returncode != 0
     assert says in proc.stderr and "want 1" in proc.stderr

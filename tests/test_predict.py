@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lizampsizer import paper, predict, spice
-from lizampsizer.predict import Comparison, PredictError
+from lizampsizer import paper, spice
+from lizampsizer.bench import predict
+from lizampsizer.bench.predict import Comparison, PredictError
 
 CASES = Path(__file__).parent / "cases"
 SIZES = CASES / "predict_add.sizes.json"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lizampsizer import rnet_report as rr
+from lizampsizer.report import rnet as rr
 from lizampsizer import runs, spice
 
 REPO = Path(__file__).resolve().parents[1]
@@ -337,12 +337,3 @@ def test_gain_line_against_the_row(g, inside):
     line = rr._gain_line(g, 1.47, 1.53, "corners")
     assert ("OUTSIDE" not in line) == inside
     assert f"{min(g):.5f} to {max(g):.5f}" in line
-
-
-def test_kit_tc_read_from_the_model():
-    """The body's tc1 at nominal rs, -1.47e-3 - 5e-7 * 2000 = -2.47e-3/K, as the report's hand value uses it."""
-    tc = rr.kit_tc(SIZES["kit"])
-    assert tc["body_tc1"] == pytest.approx(-2.47e-3, rel=1e-6)
-    assert (tc["body_tc2"], tc["body_tnom"], tc["head_tc1"], tc["head_tc2"]) == (2.7e-6, 25.0, -4.3e-4, -1.3e-5)
-    # 1 + 2.47e-3 * 65 + 2.7e-6 * 65^2 at -40 C against tnom 25 C
-    assert rr.tc_factor(tc["body_tc1"], tc["body_tc2"], 25.0, -40.0) == pytest.approx(1 + 0.16055 + 0.0114075)

@@ -6,16 +6,15 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import re
 import shlex
 import sys
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import brentq
 
 from .. import gmid, mismatch, runs, spice
-from .rnet import write_atomic
+from ..files import write_atomic
+from ..kit import mim_capacitance, mim_coefficients
 
 CELL = "scamp_add"
 KIT = "sky130A"
@@ -95,32 +94,6 @@ def _get(data: dict, path: Path, *keys):
             raise SizingError(f"{path}: no {'.'.join(keys)}")
         value = value[k]
     return value
-
-
-# kit values
-def mim_coefficients(cap: str = "nom", kit: str = KIT) -> dict[str, float]:
-    """ca (F/um2) and dw (um) of cap_mim_m3_1 at a cap corner (nom, high or low), from the kit's parameter file."""
-    if cap not in ("nom", "high", "low"):
-        raise SizingError(f"cap corner {cap!r} is not nom, high or low")
-    path = spice.kit_lib(kit).parent / "continuous" / f"parameters_cap_{cap}.spice"
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise SizingError(f"kit {kit}: no {path}") from None
-    num = r"([-+]?[\d.]+(?:e[-+]?\d+)?)"
-    values = {}
-    for key in ("ca", "dw"):
-        # nominal plus corner_factor times the corner's shift, corner_factor being 1 at a corner
-        m = re.search(rf"^\.param sw_cap_mim_{key} = \{{{num}(?:\+corner_factor\*{num})?\}}", text, flags=re.MULTILINE)
-        if not m:
-            raise SizingError(f"kit {kit}: no sw_cap_mim_{key} in {path.name}")
-        values[key] = float(m.group(1)) + (float(m.group(2)) if m.group(2) else 0.0)
-    return {"ca_f_per_um2": values["ca"], "dw_um": values["dw"] * 1e6}
-
-
-def mim_capacitance(w_um: float, l_um: float, coefficients: dict[str, float]) -> float:
-    dw = coefficients["dw_um"]
-    return coefficients["ca_f_per_um2"] * (w_um + dw) * (l_um + dw)
 
 
 # handover
@@ -595,7 +568,7 @@ def run(args: argparse.Namespace, argv: list[str]) -> int:
         if args.out.is_dir():
             raise SizingError(f"--out {args.out} is a folder, not a file")
         sizes = size(gbw_hz=args.gbw_hz, tail_units=args.tail_units, fold_units=args.fold_units, kit=args.kit)
-    except (SizingError, gmid.TableError, spice.SpiceError, runs.RunError) as exc:
+    except (SizingError, gmid.TableError, spice.SpiceError, spice.KitError, runs.RunError) as exc:
         print(f"lizampsizer size add: {exc}", file=sys.stderr)
         return 1
     command = "lizampsizer " + shlex.join(argv)

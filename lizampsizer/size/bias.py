@@ -13,8 +13,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .. import gmid, rnet_report, runs, spice
-from .rnet import write_atomic
+from .. import gmid, runs, spice
+from .. import kit as kit_facts
+from ..report import rnet as rnet_report
+from ..files import write_atomic
 
 CELL = "scamp_bias"
 KIT = "sky130A"
@@ -91,7 +93,7 @@ def constant_gm_current(table: gmid.Table, w_um: float, r_ohm: float) -> float:
 
 def tc_factor(temp_c: float, tc: dict) -> float:
     """The kit's tc1 and tc2 of the res_xhigh_po body, which ngspice 45 does not apply."""
-    return rnet_report.tc_factor(tc["body_tc1"], tc["body_tc2"], tc["body_tnom"], temp_c)
+    return kit_facts.tc_factor(tc["body_tc1"], tc["body_tc2"], tc["body_tnom"], temp_c)
 
 
 def worst(values: dict[str, float]) -> tuple[str, float]:
@@ -223,7 +225,7 @@ def size(iref_ua: float, branches: dict[str, float], *, kit: str = KIT, jobs: in
     rnet = json.loads((root / RNET_SIZES).read_text())
     conditions = corner_conditions(names, jobs, root)
     r_unit = conditions["tt"]["r_unit_ohm"]
-    tc = rnet_report.kit_tc(kit)
+    tc = kit_facts.kit_tc(kit)
     i_ref = iref_ua * 1e-6
     unit = i_ref / UNIT_DIVIDER
     ratios = {b: max(1, round(current * 1e-6 / unit)) for b, current in branches.items()}
@@ -429,7 +431,7 @@ def run(args: argparse.Namespace, argv: list[str]) -> int:
         if args.out.is_dir():
             raise SizingError(f"--out {args.out} is a folder, not a file")
         sizes = size(args.iref_ua, branches, kit=args.kit, jobs=args.jobs)
-    except (SizingError, gmid.TableError, spice.SpiceError, rnet_report.RnetError) as exc:
+    except (SizingError, gmid.TableError, spice.SpiceError, spice.KitError, rnet_report.RnetError) as exc:
         print(f"lizampsizer size bias: {exc}", file=sys.stderr)
         return 1
     command = "lizampsizer " + shlex.join(argv)

@@ -16,9 +16,9 @@ import scipy.linalg
 from scipy.optimize import brentq
 
 from .. import gmid, runs, spice
-from .add import (Corner, SizingError, _get, _positive, _read_json, _rounded, device, mim_capacitance,
-                  mim_coefficients)
-from .rnet import write_atomic
+from ..files import write_atomic
+from ..kit import mim_capacitance, mim_coefficients
+from .add import Corner, SizingError, _get, _positive, _read_json, _rounded, device
 
 CELL = "scamp_main"
 KIT = "sky130A"

@@ -5,13 +5,13 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import re
 import shlex
 import sys
 from pathlib import Path
 
 from .. import spice
-from .rnet import write_atomic
+from ..files import write_atomic
+from ..kit import mim_capacitance, mim_coefficients
 
 REPO = Path(__file__).resolve().parents[2]
 MAIN_SIZES = Path("design/scamp_main.sizes.json")
@@ -64,23 +64,6 @@ def check_centred(rows: list[list[str]], names=("A", "B")) -> None:
 
 
 # the kit's MIM capacitance
-def mim_coefficients(kit: str = "sky130A") -> dict[str, float]:
-    """ca (F/um2) and dw (um) of cap_mim_m3_1 at the nominal cap corner, from the kit's parameter file."""
-    text = (spice.kit_lib(kit).parent / "continuous" / "parameters_cap_nom.spice").read_text(errors="replace")
-    num = r"([-+]?[\d.]+(?:e[-+]?\d+)?)"
-    ca = re.search(rf"^\.param sw_cap_mim_ca = \{{?{num}", text, flags=re.MULTILINE)
-    dw = re.search(rf"^\.param sw_cap_mim_dw = \{{?{num}", text, flags=re.MULTILINE)
-    if not (ca and dw):
-        raise SizingError(f"kit {kit}: no nominal sw_cap_mim_ca and sw_cap_mim_dw in parameters_cap_nom.spice")
-    return {"ca_f_per_um2": float(ca.group(1)), "dw_um": float(dw.group(1)) * 1e6}
-
-
-def mim_capacitance(w_um: float, l_um: float, coefficients: dict[str, float]) -> float:
-    """C = ca (w + dw)(l + dw), the kit model's area term; it has no perimeter term."""
-    dw = coefficients["dw_um"]
-    return coefficients["ca_f_per_um2"] * (w_um + dw) * (l_um + dw)
-
-
 # the MainAmp's sizes
 def shown(path: Path) -> str:
     try:
@@ -207,7 +190,7 @@ def size_cmiller(path: Path = MAIN_SIZES) -> dict:
     side = checkerboard_side(unit["count"], f"{path}: capacitors.{names[0]}.count")
     rows = checkerboard(side)
     check_centred(rows)
-    coefficients = mim_coefficients(kit)
+    coefficients = mim_coefficients(kit=kit)
     c_unit = mim_capacitance(unit["w_um"], unit["l_um"], coefficients)
     capacitors = {key: {"name": cell_name, "top": f"{cell_name}T", "bottom": f"{cell_name}B", "units": unit["count"],
                         "c_f": float(f"{unit['count'] * c_unit:.7g}")}

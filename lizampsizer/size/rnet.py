@@ -5,15 +5,14 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import shlex
 import sys
-import tempfile
 from pathlib import Path
 from typing import NamedTuple
 
 from .. import runs, spice
-from . import rnet_fit
+from ..bench import rnet_fit
+from ..files import write_atomic
 
 CELL = "scamp_rnet"
 # fixed-width res_xhigh_po devices and drawn widths
@@ -290,21 +289,6 @@ def format_sizes(sizes: dict) -> str:
         else:
             items.append(f"  {json.dumps(key)}: {json.dumps(val)}")
     return "{\n" + ",\n".join(items) + "\n}\n"
-
-
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-            f.flush()
-            os.fsync(f.fileno())
-        os.chmod(tmp, 0o644)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
 
 
 def run(args: argparse.Namespace, argv: list[str]) -> int:

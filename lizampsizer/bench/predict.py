@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import paper, runs, spice
+from .. import paper, runs, spice
 
-REPO = Path(__file__).resolve().parents[1]
+REPO = Path(__file__).resolve().parents[2]
 BENCH = "predict"
 CONFIG = Path("signoff/scamp.toml")
 

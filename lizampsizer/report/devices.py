@@ -16,15 +16,15 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 from PIL import Image
 
-from . import gmid, spice
+from .. import gmid, spice
 
-REPO = Path(__file__).resolve().parents[1]
+REPO = Path(__file__).resolve().parents[2]
 TABLES = REPO / "build" / "gmid"
 MISMATCH = TABLES / "mismatch.json"
 REPORT = REPO / "doc" / "devices.md"
-PROG = "python3 -m lizampsizer.devices_report"
+PROG = "python3 -m lizampsizer.report.devices"
 MISMATCH_BENCH = "gmid_mismatch"
-MISMATCH_COMMAND = "python3 -m lizampsizer.mismatch fit"
+MISMATCH_COMMAND = "python3 -m lizampsizer.bench.mismatch_fit fit"
 
 REQUIRED_CORNERS = ("tt", "ss", "ff")
 PLOT_CORNERS = ("tt", "ss", "ff")
@@ -390,7 +390,7 @@ def render(tables: dict[str, gmid.Table], mismatch: dict, figures: dict, plots: 
         lines += ["", f"No table of {', '.join(left_out)} was found in {tables_dir}, so the page leaves "
                       f"{'it' if len(left_out) == 1 else 'them'} out."]
     lines += ["",
-              f"Each table is written by `python3 -m lizampsizer.gmid sweep`, the command of the bench {gmid.BENCH} "
+              f"Each table is written by `python3 -m lizampsizer.bench.gmid_sweep`, the command of the bench {gmid.BENCH} "
               f"in {gmid.CONFIG}, in one ngspice process ({_recorded(tables, 'ngspice')}, as the tables record). "
               "`signoff sim` runs that command with the models, temperature and supply of the corner, and the deck "
               "includes the model files that `signoff sim` lists for it. Each table keeps that list in its meta. "

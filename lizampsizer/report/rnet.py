@@ -3,14 +3,14 @@
 from __future__ import annotations
 
 import json
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import runs, spice
+from .. import runs, spice
+from ..kit import kit_tc, tc_factor
 
-REPO = Path(__file__).resolve().parents[1]
+REPO = Path(__file__).resolve().parents[2]
 CONFIG = Path("signoff/scamp.toml")
 CROSSINGS_CONFIG = Path("signoff/scamp_crossings.toml")
 LIMITS = Path("signoff/scamp.limits.toml")
@@ -61,7 +61,7 @@ def run_corners(config: Path, corners: list[dict], ports: list[str], jobs: int, 
 # crossings figures, kept between runs
 
 def write_crossings(path: Path, results: dict[tuple[str, str], dict[str, float]]) -> None:
-    runs.write_records(path, CROSSINGS_COMMAND, "lizampsizer/rnet_report.py", CROSSINGS_HEADER,
+    runs.write_records(path, CROSSINGS_COMMAND, "lizampsizer/report/rnet.py", CROSSINGS_HEADER,
                        ([name, net, *(repr(figs[f]) for f in FIGURES)] for (name, net), figs in results.items()))
 
 
@@ -87,47 +87,11 @@ def _tag(t: float) -> str:
     return f"m{-t:g}c" if t < 0 else f"{t:g}c"
 
 
-def kit_tc(kit: str = "sky130A") -> dict[str, float]:
-    """tc1, tc2 and tnom of the res_xhigh_po body and heads at nominal rs, as the kit's model text gives them.
-
-    The body's tc1 is an expression of the sheet resistance. Lines of any other form fail, because the hand
-    value holds only for these.
-    """
-    combined = spice.kit_lib(kit).parent
-    model = (combined / "continuous" / "models_resistors.spice").read_text(errors="replace")
-    start = model.find(".subckt  sky130_fd_pr__res_xhigh_po ")
-    sub = model[start:model.find(".ends", start)] if start >= 0 else ""
-    num = r"([-+]?[\d.]+(?:e[-+]?\d+)?)"
-    body = re.search(rf"^\.model resbody r tc1 = \{{{num}-{num}\*sw_sky130_fd_pr__res_xhigh_po_rs\}}"
-                     r" tc2 = (\S+) tnom = (\S+)\s*$", sub, flags=re.MULTILINE)
-    head = re.search(r"^\.model reshead r tc1 = (\S+) tc2 = (\S+) tnom = (\S+)\s*$", sub, flags=re.MULTILINE)
-    rs = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs = \{(\S+?)\+",
-                   (combined / "continuous" / "parameters_res_nom.spice").read_text(errors="replace"))
-    if not (body and head and rs):
-        raise RnetError(f"kit {kit}: the res_xhigh_po resbody/reshead model lines or its nominal rs are not as"
-                        " rnet_report.kit_tc reads them")
-    rs_nom = float(rs.group(1))
-    return {
-        "rs_nom": rs_nom,
-        "body_tc1": float(body.group(1)) - float(body.group(2)) * rs_nom,
-        "body_tc2": float(body.group(3)),
-        "body_tnom": float(body.group(4)),
-        "head_tc1": float(head.group(1)),
-        "head_tc2": float(head.group(2)),
-        "head_tnom": float(head.group(3)),
-    }
-
-
-def tc_factor(tc1: float, tc2: float, tnom: float, t: float) -> float:
-    d = t - tnom
-    return 1 + tc1 * d + tc2 * d * d
-
-
 def tc_deck(lib: Path, device: str, l_um: float, r_ref: float, tc: dict) -> str:
     """One unit (body and heads apart), a plain resistor with the body's tc, and the same as r={expr with v()}."""
     hi, lo = TC_BIAS_V
     lines = [
-        "* rnet_tc: one res_xhigh_po unit at -40, 27 and 85 C, tt; written by lizampsizer/rnet_report.py",
+        "* rnet_tc: one res_xhigh_po unit at -40, 27 and 85 C, tt; written by lizampsizer/report/rnet.py",
         f".lib {lib} tt",
         f"Vua ua 0 {hi:g}",
         f"Vub ub 0 {lo:g}",
@@ -256,7 +220,7 @@ def render(sizes: dict, corners: list[dict], results: dict, crossings: list[dict
     L = [
         "# scamp_rnet over corners: schematic and extracted",
         "",
-        f"Written by `{COMMAND}` (lizampsizer/rnet_report.py, bench benches/{BENCH}.sp); do not edit, run it again.",
+        f"Written by `{COMMAND}` (lizampsizer/report/rnet.py, bench benches/{BENCH}.sp); do not edit, run it again.",
         f"The corner figures come from that command: `signoff sim {CONFIG} {BENCH} --corner NAME` once per corner, with",
         f"`--schematic` and without, one {version} run each on one core, in {RUNS}/scamp/. The crossings' figures come",
         f"from `{CROSSINGS_COMMAND}` (below) and the temperature table from one run of a unit, build/runs/rnet_tc-*.",

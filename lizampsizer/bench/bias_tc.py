@@ -9,9 +9,11 @@ import re
 import sys
 from pathlib import Path
 
-from . import rnet_report, runs, spice
+from .. import runs, spice
+from .. import kit as kit_facts
+from ..report import rnet as rnet_report
 
-REPO = Path(__file__).resolve().parents[1]
+REPO = Path(__file__).resolve().parents[2]
 BENCH = "bias_tc"
 OP_DECK = REPO / "benches" / "bias_op.sp"
 RNET_SIZES = REPO / "design" / "scamp_rnet.sizes.json"
@@ -35,8 +37,8 @@ class BenchError(RuntimeError):
 
 def body_factor(temp_c: float, kit: str = KIT) -> float:
     """1 + tc1 dT + tc2 dT^2 of the res_xhigh_po body, with the kit's tc1 at nominal rs."""
-    tc = rnet_report.kit_tc(kit)
-    return rnet_report.tc_factor(tc["body_tc1"], tc["body_tc2"], tc["body_tnom"], temp_c)
+    tc = kit_facts.kit_tc(kit)
+    return kit_facts.tc_factor(tc["body_tc1"], tc["body_tc2"], tc["body_tnom"], temp_c)
 
 
 def scaled_length(l_um: float, factor: float, rs_ohm_per_um: float, r_ends_ohm: float) -> float:
@@ -138,8 +140,8 @@ def tc_command() -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    p = argparse.ArgumentParser(prog="python3 -m lizampsizer.benches_bias")
-    p.add_argument("bench", choices=["tc"], help=f"tc: the {BENCH} bench, run by `signoff sim {CONFIG} {BENCH}`")
+    p = argparse.ArgumentParser(prog="python3 -m lizampsizer.bench.bias_tc",
+                                description=f"the {BENCH} bench, run by `signoff sim {CONFIG} {BENCH}`")
     p.parse_args(argv)
     return tc_command()
 

@@ -15,16 +15,17 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import spice
-from .size.matched import DUMMY, MIM, SizingError, mim_capacitance, mim_coefficients
-from .size.rnet import write_atomic
+from .. import spice
+from ..files import write_atomic
+from ..kit import mim_capacitance, mim_coefficients
+from ..size.matched import DUMMY, MIM, SizingError
 
-REPO = Path(__file__).resolve().parents[1]
+REPO = Path(__file__).resolve().parents[2]
 INQUAD_SIZES = Path("design/scamp_inquad.sizes.json")
 CMILLER_SIZES = Path("design/scamp_cmiller.sizes.json")
 INQUAD_GDS = Path("build/gds/scamp_inquad.gds")
 CMILLER_NETLIST = Path("build/signoff/scamp/netlists/scamp_cmiller.spice")
-PROG = "python3 -m lizampsizer.layout_report"
+PROG = "python3 -m lizampsizer.report.layout"
 GDS_COMMAND = "make layout"
 PEX_COMMAND = "signoff run signoff/scamp.toml --only drc,lvs,pex"
 
@@ -476,7 +477,7 @@ def render(inquad: dict, inquad_faults: list[str], gds: Path, inquad_sizes: Path
            netlist: Path, cmiller_sizes: Path, coefficients: dict, kit: str, command: str) -> str:
     layers = ", ".join(_ld(ld) for lds in LABEL_LAYERS.values() for ld in lds)
     capacitors = [c for key, c in caps.items() if key != "dummies"]
-    L = [f"Written by `{command}` (lizampsizer/layout_report.py); do not edit, run it again.", "",
+    L = [f"Written by `{command}` (lizampsizer/report/layout.py); do not edit, run it again.", "",
          "# scamp_inquad and scamp_cmiller as drawn", ""]
     L += _paragraph(
         "scamp_inquad holds the MainAmp's input quad, an n pair and a p pair. Each pair has fingers of side A",
@@ -560,7 +561,7 @@ def main(argv: list[str] | None = None) -> int:
         inquad_faults = centroid_faults(inquad, pairs)
         cmiller_sizes = load_json(args.cmiller_sizes)
         kit = cmiller_sizes.get("kit", "sky130A")
-        coefficients = mim_coefficients(kit)
+        coefficients = mim_coefficients(kit=kit)
         caps = capacitances(args.netlist, describe_capacitors(cmiller_sizes, str(args.cmiller_sizes)), coefficients)
         cap_faults = capacitance_faults(caps)
     except (LayoutError, SizingError, spice.KitError) as exc:

@@ -1,6 +1,6 @@
 # scamp_rnet over corners: schematic and extracted
 
-Written by `make rnet-report` (lizampsizer/rnet_report.py, bench benches/rnet_dc.sp); do not edit, run it again.
+Written by `make rnet-report` (lizampsizer/report/rnet.py, bench benches/rnet_dc.sp); do not edit, run it again.
 The corner figures come from that command: `signoff sim signoff/scamp.toml rnet_dc --corner NAME` once per corner, with
 `--schematic` and without, one ngspice 45 run each on one core, in build/rnet_report/scamp/. The crossings' figures come
 from `make rnet-crossings` (below) and the temperature table from one run of a unit, build/runs/rnet_tc-*.
