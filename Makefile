@@ -32,7 +32,7 @@ matched-sizes: main-sizes
 bias-sizes: build/netlist/scamp_rnet.spice lookups
 	$(CPUTIME) $(PYTHON) -m lizampsizer size bias --out design/scamp_bias.sizes.json
 
-# scamp_add is sized from the lookups, the Pelgrom fit and the unit current that scamp_bias predicts
+# scamp_add is sized from the lookups, the Pelgrom and noise fits and the unit current that scamp_bias predicts
 add-sizes: bias-sizes lookups
 	$(CPUTIME) $(PYTHON) -m lizampsizer size add --out design/scamp_add.sizes.json
 

@@ -2,8 +2,8 @@
 
 Vdd vdd 0 {vdd}
 Vref ref 0 {vdd/2}
-xbias vdd 0 vbn vbp vcn vcp vbn_main vbp_main vcn_main vcp_main vbn_out vbp_out scamp_bias
-xadd vdd 0 inp v0 v0 ref vbn vbp vcn vcp scamp_add
+xbias vdd 0 vbn vbp vcn vcp vbn_main vbp_main vcn_main vcp_main vbn_out vbp_out vbf scamp_bias
+xadd vdd 0 inp v0 v0 ref vbn vbp vcn vcp vbf scamp_add
 
 * R1 + R2 of scamp_rnet
 Rload v0 ref 600k

@@ -12,7 +12,7 @@ rnet-crossings: build/netlist/scamp_rnet.spice build/gds/scamp_rnet.gds
 
 GMID_SOURCES = lizampsizer/gmid.py lizampsizer/bench/gmid_sweep.py lizampsizer/files.py lizampsizer/spice.py benches/gmid_devices.spice signoff/scamp.toml
 
-lookups: build/gmid/tables.stamp build/gmid/mismatch.json
+lookups: build/gmid/tables.stamp build/gmid/mismatch.json build/gmid/noise.json
 
 build/gmid/tables.stamp: $(GMID_SOURCES) $(INSTALLED)
 	$(CPUTIME) $(PYTHON) -m lizampsizer lookup build --jobs 2
@@ -20,6 +20,9 @@ build/gmid/tables.stamp: $(GMID_SOURCES) $(INSTALLED)
 
 build/gmid/mismatch.json: lizampsizer/mismatch.py lizampsizer/bench/mismatch_fit.py $(GMID_SOURCES) $(INSTALLED)
 	$(CPUTIME) $(PYTHON) -m lizampsizer lookup mismatch
+
+build/gmid/noise.json: lizampsizer/noise.py lizampsizer/bench/noise_fit.py $(GMID_SOURCES) $(INSTALLED)
+	$(CPUTIME) $(PYTHON) -m lizampsizer lookup noise
 
 devices-report: lookups
 	$(CPUTIME) $(PYTHON) -m lizampsizer.report.devices --out doc/devices.md
@@ -33,7 +36,7 @@ bias-report: build/netlist/scamp_bias.spice
 bias-crossings: build/netlist/scamp_bias.spice
 	$(CPUTIME) $(PYTHON) -m lizampsizer.report.bias --crossings --out doc/scamp_bias.md
 
-.PHONY: add-report add-crossings add-doc
+.PHONY: add-report add-crossings add-doc add-offset
 
 add-report: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
 	$(CPUTIME) $(PYTHON) -m lizampsizer.report.add --out doc/scamp_add_benches.md
@@ -41,6 +44,10 @@ add-report: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
 # The crossings run outside CI; their figures are committed with the report.
 add-crossings: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
 	$(CPUTIME) $(PYTHON) -m lizampsizer.report.add --crossings --out doc/scamp_add_benches.md
+
+# scamp_add's input offset over 40 mismatch samples at tt, outside CI; doc/scamp_add.offset.csv is committed
+add-offset: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice
+	$(CPUTIME) $(PYTHON) -m lizampsizer.report.add_offset --out doc/scamp_add.offset.csv
 
 # doc/scamp_add.md: the sizes of scamp_add and the predict bench at tt, ss and ff
 add-doc: build/netlist/scamp_add.spice build/netlist/scamp_bias.spice build/netlist/scamp_rnet.spice

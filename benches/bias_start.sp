@@ -3,7 +3,7 @@
 * The op takes the dc value. Each transient starts from 0 V on every node (uic) and follows the ramp.
 .param ramp = 10u
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-xdut vdd 0 vbn_add vbp_add vcn_add vcp_add vbn_main vbp_main vcn_main vcp_main vbn_out vbp_out scamp_bias
+xdut vdd 0 vbn_add vbp_add vcn_add vcp_add vbn_main vbp_main vcn_main vcp_main vbn_out vbp_out vbf_add scamp_bias
 
 .control
 set numdgt=10

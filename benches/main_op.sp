@@ -6,7 +6,7 @@ xmain vdd 0 inp inn out ref vbn vbp vcp vbno vbpo 0 isp isn scamp_main
 
 * scamp_bias draws from a supply of its own, so that i(Vdd) is the current of scamp_main alone.
 Vddb vddb 0 {vdd}
-xbias vddb 0 vbn_add vbp_add vcn_add vcp_add vbn vbp vcn vcp vbno vbpo scamp_bias
+xbias vddb 0 vbn_add vbp_add vcn_add vcp_add vbn vbp vcn vcp vbno vbpo vbf_add scamp_bias
 
 * load to mid-rail
 Rload out ref 1k

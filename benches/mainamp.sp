@@ -2,7 +2,7 @@
 
 Vdd vdd 0 {vdd}
 Vref ref 0 {vdd/2}
-xbias vdd 0 vbn_add vbp_add vcn_add vcp_add vbn vbp vcn vcp vbno vbpo scamp_bias
+xbias vdd 0 vbn_add vbp_add vcn_add vcp_add vbn vbp vcn vcp vbno vbpo vbf_add scamp_bias
 xmain vdd 0 inp inn out ref vbn vbp vcp vbno vbpo 0 isp isn scamp_main
 
 * load to mid-rail

@@ -149,8 +149,13 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        A_VT to the model file's coefficient, and ``tests/test_mismatch.py::test_pelgrom_against_pairs`` holds the
        sigma of a pair at W/L = 10/2 um to a direct run of 100 pairs on another seed. Not built yet: the thd run
        on the 40 offset seeds at tt (step 6, brief:handover). ``tests/test_add_sizing.py::test_step_sigma_hand``
-       holds the step's sigma to a hand calculation, and the sizing of scamp_add prints the step (2.37 mV at
-       3 sigma, -65.4 dB) and the area that the budget needs (doc/scamp_add.md, brief:handover).
+       holds the step's sigma to a hand calculation. Since the fold was redrawn with degenerated sources (issue
+       17), the sizing of scamp_add prints the step term by term, with the top mirror's share counted once per
+       region (``tests/test_add_sizing.py::test_step_counts_the_top_mirror_once_per_region``), and its greatest
+       sigma over the corners (2.43 mV at 3 sigma, -65.2 dB) beside the area that the budget needs
+       (doc/scamp_add.md, brief:handover). `make add-offset` runs scamp_add alone over 40 mismatch samples at
+       tt and measures a step of 0.77 mV at 1 sigma against the tool's 0.79 mV, and
+       ``tests/test_add_offset.py::test_committed_record_agrees_with_the_sizer`` holds the two within 20 %.
    * - B5
      - CI time undercounted
      - medium
@@ -261,6 +266,6 @@ The cases of "Design review of the plan", its "Revision". Sections in the fix co
        the area stretch (about 0.75 mV at 3 sigma, -75 dB), the miss is listed, and a handover-free input is the
        study that follows (section 2).
      - Switch part shown. MSW of scamp_add has its gate on REF, and the common-mode sweep add_cm puts the
-       handover 30 to 46 mV above REF with the total gm within 8.4 % from 0.2 V to VDD - 0.2 V at the five
-       corners and the five crossings (doc/scamp_add_benches.md, `make add-crossings`). The step itself misses
-       its budget (brief:handover).
+       handover 28 to 46 mV above REF with the total gm within 8.1 % from 0.2 V to VDD - 0.2 V at the five
+       corners and the five crossings (doc/scamp_add_benches.md, `make add-crossings`, after the fold was
+       redrawn in issue 17). The step itself misses its budget (brief:handover).

@@ -80,6 +80,8 @@ def parser() -> argparse.ArgumentParser:
     get.set_defaults(run=run_lookup_get)
     mismatch = modes.add_parser("mismatch", help="fit the Pelgrom coefficients at tt (build/gmid/mismatch.json)")
     mismatch.set_defaults(run=run_lookup_mismatch)
+    noise_mode = modes.add_parser("noise", help="fit the flicker and thermal noise coefficients at tt (build/gmid/noise.json)")
+    noise_mode.set_defaults(run=run_lookup_noise)
     fixture = modes.add_parser("fixture", help="cut a small table from a built one, for the tests")
     fixture.add_argument("--source", default="build/gmid/tt.npz")
     fixture.add_argument("--out", default="tests/cases/gmid/tt.npz")
@@ -122,6 +124,18 @@ def run_lookup_mismatch(args: argparse.Namespace, argv: list[str]) -> int:
     try:
         path = mismatch.build()
     except (mismatch.MismatchError, spice.SpiceError) as exc:
+        print(f"lizampsizer lookup: {exc}", file=sys.stderr)
+        return 1
+    print(path)
+    return 0
+
+
+def run_lookup_noise(args: argparse.Namespace, argv: list[str]) -> int:
+    from . import noise
+
+    try:
+        path = noise.build()
+    except (noise.NoiseError, spice.SpiceError) as exc:
         print(f"lizampsizer lookup: {exc}", file=sys.stderr)
         return 1
     print(path)

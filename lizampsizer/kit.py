@@ -54,6 +54,36 @@ def tc_factor(tc1: float, tc2: float, tnom: float, t: float) -> float:
     return 1 + tc1 * d + tc2 * d * d
 
 
+def res_mismatch(kit: str = KIT) -> float:
+    """Relative sigma of one res_xhigh_po body times sqrt(w l) (um), for the body's mismatch term
+    rbody0 (1 + sw_mm MC_MM_SWITCH AGAUSS(0, 1, 1) / sqrt(w l mult)) with mismatch_factor at 1."""
+    model = _continuous(kit, "models_resistors.spice")
+    start = model.find(".subckt  sky130_fd_pr__res_xhigh_po ")
+    sub = model[start:model.find(".ends", start)] if start >= 0 else ""
+    form = ("rbody = {rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)"
+            "/sqrt(w*l*mult))}")
+    coefficient = re.search(rf"^\+ sw_mm_sky130_fd_pr__res_xhigh_po = {_NUMBER}", _continuous(kit, "models_global.spice"),
+                            flags=re.MULTILINE)
+    factor = re.search(rf"^\.param mismatch_factor={_NUMBER}\s*$", _continuous(kit, "sky130.lib.spice"),
+                       flags=re.MULTILINE)
+    if form not in sub or not coefficient or not factor:
+        raise KitError(f"kit {kit}: the res_xhigh_po mismatch term, its coefficient or mismatch_factor is not as"
+                       " kit.res_mismatch reads them")
+    return float(coefficient.group(1)) * float(factor.group(1))
+
+
+def res_sheet(res: str = "nom", kit: str = KIT) -> float:
+    """Sheet resistance (ohm) of the res_xhigh_po body at a res corner (nom, high or low)."""
+    if res not in ("nom", "high", "low"):
+        raise KitError(f"res corner {res!r} is not nom, high or low")
+    name = f"parameters_res_{res}.spice"
+    m = re.search(rf"^\.param sw_sky130_fd_pr__res_xhigh_po_rs = \{{{_NUMBER}\+corner_factor\*{_NUMBER}\}}",
+                  _continuous(kit, name), flags=re.MULTILINE)
+    if not m:
+        raise KitError(f"kit {kit}: no sw_sky130_fd_pr__res_xhigh_po_rs in {name}")
+    return float(m.group(1)) + float(m.group(2))
+
+
 # cap_mim_m3_1
 def mim_coefficients(cap: str = "nom", kit: str = KIT) -> dict[str, float]:
     """ca (F/um2) and dw (um) of cap_mim_m3_1 at a cap corner (nom, high or low), from the kit's parameter file."""

@@ -45,6 +45,15 @@ def sizes_case(tmp_path, edit):
     return path
 
 
+def resistor_units(sizes, name):
+    count = sizes["resistors"][name]["count"]
+    return [f"X{name}"] if count == 1 else [f"X{name}_{k}" for k in range(1, count + 1)]
+
+
+def any_units(sizes, name):
+    return resistor_units(sizes, name) if name in sizes["resistors"] else units(sizes, name)
+
+
 # Each netlist fault is an edit of the netlist xschem has just written, and the unit names come from the sizes
 # file, so that no case goes stale when the cell is resized. Each edit asserts that it found what it edits.
 # real netlist
@@ -64,6 +73,24 @@ def test_real_netlist_passes(fresh_netlist, sizes):
     cc = sizes["capacitors"]["CC"]
     assert (f"CC {cc['count']} units of {cc['device']} W={cc['w_um']} L={cc['l_um']} MF=1 "
             f"from {cc['top']} to {cc['bottom']}") in proc.stdout
+    for name, entry in sizes["resistors"].items():
+        noun = "unit" if entry["count"] == 1 else "units"
+        assert (f"{name} {entry['count']} {noun} of {entry['device']} L={entry['l_um']} "
+                f"from {entry['ends'][0]} to {entry['ends'][1]}") in proc.stdout
+
+
+def test_degenerated_fold_drawn(fresh_netlist, sizes):
+    """Sinks, top mirror and the three bias diodes sit on their own source nets, each over its resistor."""
+    text = fresh_netlist.read_text()
+    for name in ("MB1", "MB2", "MT1", "MT2", "MBR", "MCD", "MCP"):
+        for unit in units(sizes, name):
+            assert f"\n{unit} {expected(sizes, name)} " in text
+    for name, entry in sizes["resistors"].items():
+        for unit in resistor_units(sizes, name):
+            assert f"\n{unit} {' '.join(entry['ends'])} {entry['body']} {entry['device']} " in text
+    sources = {sizes["devices"][name]["terminals"]["s"] for name in ("MB1", "MB2", "MT1", "MT2", "MBR", "MCD", "MCP")}
+    assert sources == {"SBL", "SBR", "STL", "STR", "SBF", "SCN", "SCP"}
+    assert sources == {net for entry in sizes["resistors"].values() for net in entry["ends"]} - {"VDD", "VSS"}
 
 
 def test_new_nets_drawn(fresh_netlist, sizes):
@@ -79,7 +106,8 @@ def test_new_nets_drawn(fresh_netlist, sizes):
 
 def test_every_unit_drawn_once(fresh_netlist, sizes):
     names = [line.split()[0] for line in fresh_netlist.read_text().splitlines() if line.startswith("X")]
-    want = [unit for name in [*sizes["devices"], *sizes["capacitors"]] for unit in units(sizes, name)]
+    want = [unit for name in [*sizes["devices"], *sizes["resistors"], *sizes["capacitors"]]
+            for unit in any_units(sizes, name)]
     assert sorted(names) == sorted(want)
 
 
@@ -94,8 +122,10 @@ def test_internal_nets_named(fresh_netlist, sizes):
     nets = {net for line in fresh_netlist.read_text().splitlines() if line.startswith("X")
             for net in line.split()[1:5]}
     named = {net for entry in sizes["devices"].values() for net in entry["terminals"].values()}
+    named |= {net for entry in sizes["resistors"].values() for net in entry["ends"]}
     assert named - set(sizes["ports"]) <= nets
-    assert {"PTAIL", "NTAIL", "SWD", "FBL", "FBR", "FTL", "FTR", "MIR", "OUT1", "CT"} <= nets
+    assert {"PTAIL", "NTAIL", "SWD", "FBL", "FBR", "FTL", "FTR", "MIR", "OUT1", "CT",
+            "SBL", "SBR", "SBF", "STL", "STR", "SCN", "SCP"} <= nets
 
 
 # The schematic reads sizes and counts at netlisting, so a regenerated sizes file needs no redrawing.
@@ -109,24 +139,30 @@ def test_schematic_follows_sizes_file(tmp_path, sizes):
         d["capacitors"]["CC"]["count"] -= 1
         d["capacitors"]["CC"]["w_um"] -= 2.5
         d["devices"]["MRZ"]["l_um"] += 1.0
+        d["resistors"]["RT2"]["count"] += 1
+        d["resistors"]["RB1"]["count"] = 1
+        d["resistors"]["RCP"]["l_um"] += 10.0
 
     copy = copied_design(tmp_path, resized)
     built = netlist(tmp_path, tmp_path / "out")
     data = json.loads(copy.read_text())
     text = built.read_text()
     names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
-    for name in ("M2", "ML", "MB1", "CC"):
-        assert sorted(units(data, name)) == sorted(n for n in names if re.fullmatch(rf"X{name}(_[0-9]+)?", n))
+    for name in ("M2", "ML", "MB1", "CC", "RT2", "RB1"):
+        assert sorted(any_units(data, name)) == sorted(n for n in names if re.fullmatch(rf"X{name}(_[0-9]+)?", n))
     entry = data["devices"]["MN1"]
     assert f"W={entry['w_um'] * entry['nf']:.10g} nf={entry['nf']} " in text
     mrz = data["devices"]["MRZ"]
     assert f"\nXMRZ {expected(data, 'MRZ')} {mrz['device']} L={mrz['l_um']} " in text
+    assert f"\nXRCP VDD SCP VSS sky130_fd_pr__res_xhigh_po_1p41 L={data['resistors']['RCP']['l_um']:g} " in text
     assert_passes(run_check(copy, built))
     m2 = sizes["devices"]["M2"]["count"]
     assert_fails(run_check(SIZES, built), f"XM2_{m2}: missing from the netlist",
                  f"M2: {m2 - 2} units in the netlist, count={m2} in the sizes file",
                  f"XML_{sizes['devices']['ML']['count'] + 1}: no device of the sizes file, ML has count=",
-                 "XMB1: no device of the sizes file, MB1 has count=", "XMN1: W=", "XMN1: nf=", "XCC_1: W=", "XMRZ: L=")
+                 "XMB1: no device of the sizes file, MB1 has count=", "XMN1: W=", "XMN1: nf=", "XCC_1: W=", "XMRZ: L=",
+                 f"XRT2_{sizes['resistors']['RT2']['count'] + 1}: no device of the sizes file, RT2 has count=",
+                 "XRB1_1: missing from the netlist", "XRCP: L=")
 
 
 def test_length_absent_stops_netlist(tmp_path):
@@ -153,6 +189,19 @@ def last(sizes, name):
 def plates(sizes, order):
     cc = sizes["capacitors"]["CC"]
     return " ".join([cc["top"], cc["bottom"]][::order])
+
+
+def last_resistor(sizes, name):
+    return resistor_units(sizes, name)[-1]
+
+
+def ends(sizes, name):
+    return " ".join(sizes["resistors"][name]["ends"])
+
+
+def moved_end(sizes):
+    """The ends of an RT1 unit whose source end has moved to the source net of RT2."""
+    return [sizes["resistors"]["RT1"]["ends"][0], sizes["resistors"]["RT2"]["ends"][1]]
 
 
 FAULTS = {
@@ -232,6 +281,57 @@ FAULTS = {
                            "the .subckt card", lambda s: ["scamp_add: ports VDD VSS INN INP "]),
     "truncated_no_ends": (lambda t, s: t[: len(t) // 2], lambda s: "the text cut in half (no .ends)",
                           lambda s: [".subckt scamp_add has no .ends"]),
+    "sink_source_on_vss": (lambda t, s: set_nodes(t, units(s, "MB1")[0], nodes_of(t, units(s, "MB1")[0], 2) + ["VSS"]),
+                           lambda s: f"the source of {units(s, 'MB1')[0]} on VSS, as drawn before the degeneration",
+                           lambda s: [f"{units(s, 'MB1')[0]}: terminals ", f"expected {expected(s, 'MB1')} of MB1"]),
+    "replica_gate_on_vbn": (lambda t, s: set_nodes(t, "XMBR", nodes_of(t, "XMBR", 1) + ["VBN"]),
+                            lambda s: "the gate of XMBR on VBN",
+                            lambda s: ["XMBR: terminals ", f"expected {expected(s, 'MBR')} of MBR"]),
+    "resistor_l_wrong": (lambda t, s: scale_param(t, last_resistor(s, "RB1"), "L", 0.9),
+                         lambda s: f"L of {last_resistor(s, 'RB1')} 10 % short",
+                         lambda s: [f"{last_resistor(s, 'RB1')}: L=", "sizes file says resistors.RB1.l_um="]),
+    "resistor_l_past_limit": (lambda t, s: scale_param(t, last_resistor(s, "RCN"), "L", 1 + 2e-6),
+                              lambda s: f"L of {last_resistor(s, 'RCN')} 2 ppm long",
+                              lambda s: [f"{last_resistor(s, 'RCN')}: L=", "sizes file says resistors.RCN.l_um="]),
+    "resistor_end_moved": (lambda t, s: set_nodes(t, last_resistor(s, "RT1"), moved_end(s)),
+                           lambda s: f"the source end of {last_resistor(s, 'RT1')} moved to the other half",
+                           lambda s: [f"{last_resistor(s, 'RT1')}: ends {' '.join(moved_end(s))}, "
+                                      f"expected {ends(s, 'RT1')} of RT1 in either order"]),
+    "resistor_ends_shorted": (lambda t, s: set_nodes(t, last_resistor(s, "RBR"), ["SBF", "SBF"]),
+                              lambda s: f"both ends of {last_resistor(s, 'RBR')} on SBF",
+                              lambda s: [f"{last_resistor(s, 'RBR')}: ends SBF SBF, expected {ends(s, 'RBR')}"]),
+    "resistor_body_moved": (lambda t, s: set_nodes(t, last_resistor(s, "RCP"), nodes_of(t, last_resistor(s, "RCP"), 2)
+                                                   + ["VDD"]),
+                            lambda s: f"the body of {last_resistor(s, 'RCP')} on VDD",
+                            lambda s: [f"{last_resistor(s, 'RCP')}: body on VDD, expected VSS of RCP"]),
+    "resistor_unit_missing": (lambda t, s: drop_card(t, last_resistor(s, "RB2")),
+                              lambda s: f"{last_resistor(s, 'RB2')} deleted",
+                              lambda s: [f"{last_resistor(s, 'RB2')}: missing from the netlist",
+                                         f"RB2: {s['resistors']['RB2']['count'] - 1} units in the netlist, "
+                                         f"count={s['resistors']['RB2']['count']} in the sizes file"]),
+    "resistor_single_missing": (lambda t, s: drop_card(t, last_resistor(s, "RCP")),
+                                lambda s: f"{last_resistor(s, 'RCP')} deleted",
+                                lambda s: [f"{last_resistor(s, 'RCP')}: missing from the netlist"]),
+    "resistor_unit_extra": (lambda t, s: copy_card(t, last_resistor(s, "RT2"),
+                                                   f"XRT2_{s['resistors']['RT2']['count'] + 1}"),
+                            lambda s: "one RT2 unit more",
+                            lambda s: [f"XRT2_{s['resistors']['RT2']['count'] + 1}: no device of the sizes file, "
+                                       f"RT2 has count={s['resistors']['RT2']['count']}",
+                                       f"RT2: {s['resistors']['RT2']['count'] + 1} units in the netlist"]),
+    "resistor_m_2": (lambda t, s: edit_card(t, last_resistor(s, "RB1"), r"\bm=1\b", "m=2"),
+                     lambda s: f"m=2 on {last_resistor(s, 'RB1')}", lambda s: [f"{last_resistor(s, 'RB1')}: m=2"]),
+    "resistor_wrong_model": (lambda t, s: edit_card(t, last_resistor(s, "RBR"), "res_xhigh_po_1p41",
+                                                    "res_xhigh_po_0p69"),
+                             lambda s: f"{last_resistor(s, 'RBR')} of model res_xhigh_po_0p69",
+                             lambda s: [f"{last_resistor(s, 'RBR')}: model sky130_fd_pr__res_xhigh_po_0p69, "
+                                        "sizes file says sky130_fd_pr__res_xhigh_po_1p41"]),
+    "resistor_w_given": (lambda t, s: edit_card(t, last_resistor(s, "RT1"), r" L=", " W=1.41 L="),
+                         lambda s: f"W=1.41 on {last_resistor(s, 'RT1')}",
+                         lambda s: [f"{last_resistor(s, 'RT1')}: W=1.41, the width of "
+                                    "sky130_fd_pr__res_xhigh_po_1p41 is fixed by the device"]),
+    "resistor_body_absent": (lambda t, s: edit_card(t, last_resistor(s, "RCN"), r" VSS (sky130_fd_pr__res)", r" \1"),
+                             lambda s: f"no body node on {last_resistor(s, 'RCN')}",
+                             lambda s: [f"{last_resistor(s, 'RCN')}: 2 nodes, a unit has r0 r1 sub"]),
 }
 
 
@@ -242,6 +342,21 @@ def test_netlist_fault_fails(fault, fresh_netlist, sizes, tmp_path):
     faulty = edit(text, sizes)
     assert faulty != text
     assert_fails(run_check(SIZES, write_case(tmp_path, fault, faulty, how(sizes))), *messages(sizes))
+
+
+def test_resistor_ends_in_either_order_pass(fresh_netlist, sizes, tmp_path):
+    unit = resistor_units(sizes, "RT1")[0]
+    text = fresh_netlist.read_text()
+    swapped = set_nodes(text, unit, nodes_of(text, unit, 2)[::-1])
+    assert swapped != text
+    case = write_case(tmp_path, "resistor_ends_swapped", swapped, f"the ends of {unit} swapped")
+    assert_passes(run_check(SIZES, case))
+    reversed_ends = sizes_case(tmp_path, lambda d: d["resistors"]["RB2"]["ends"].reverse())
+    assert_passes(run_check(reversed_ends, fresh_netlist))
+
+
+def test_prediction_sections_not_read(fresh_netlist, tmp_path):
+    assert_passes(run_check(sizes_case(tmp_path, lambda d: d.update(offset="garbled", noise="garbled")), fresh_netlist))
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -284,12 +399,48 @@ SIZES_FAULTS = {
     "nulling_body_on_vdd": (lambda d: d["devices"]["MRZ"]["terminals"].update(b="VDD"),
                             ["XMRZ: terminals CT VSS OUT1 OUT1, expected CT VSS OUT1 VDD of MRZ"]),
     "nulling_removed": (lambda d: d["devices"].pop("MRZ"), ["XMRZ: no device of the sizes file"]),
-    "resistors_section": (lambda d: d.update(resistors={"RZ": {
-                              "device": "sky130_fd_pr__res_xhigh_po_1p41", "w_um": 1.41, "l_um": 3.41,
-                              "a": "OUT1", "b": "CT", "body": "VSS"}}),
-                          ["resistors: a section of the sizes file that the check does not read"]),
-    "resistors_section_empty": (lambda d: d.update(resistors={}),
-                                ["resistors: a section of the sizes file that the check does not read"]),
+    "unknown_section": (lambda d: d.update(layout={}),
+                        ["layout: a section of the sizes file that the check does not read"]),
+    "resistors_section_empty": (lambda d: d.update(resistors={}), ["XRB1_1: no device of the sizes file"]),
+    "resistors_no_table": (lambda d: d.update(resistors=["RB1"]),
+                           ["resistors: resistors in the sizes file is no table"]),
+    "resistor_old_shape": (lambda d: d["resistors"].update(RB1={
+                               "device": "sky130_fd_pr__res_xhigh_po_1p41", "w_um": 1.41, "l_um": 318.55,
+                               "a": "SBL", "b": "VSS", "body": "VSS"}),
+                           ["RB1: no count in resistors.RB1 of the sizes file",
+                            "RB1: no ends in resistors.RB1 of the sizes file"]),
+    "resistor_no_body": (lambda d: d["resistors"]["RCN"].pop("body"),
+                         ["RCN: no body in resistors.RCN of the sizes file"]),
+    "resistor_one_end": (lambda d: d["resistors"]["RB1"].update(ends=["SBL"]),
+                         ["RB1: resistors.RB1.ends=['SBL'], expected two nets"]),
+    "resistor_ends_text": (lambda d: d["resistors"]["RB2"].update(ends="SBR VSS"),
+                           ["RB2: resistors.RB2.ends='SBR VSS', expected two nets"]),
+    "resistor_ends_same": (lambda d: d["resistors"]["RBR"].update(ends=["VSS", "VSS"]),
+                           ["RBR: both ends of resistors.RBR on 'VSS'"]),
+    "resistor_end_no_name": (lambda d: d["resistors"]["RT1"].update(ends=["VDD", ""]),
+                             ["RT1: a net of resistors.RT1 is no name"]),
+    "resistor_w_not_device": (lambda d: d["resistors"]["RT1"].update(w_um=1.5),
+                              ["RT1: resistors.RT1.w_um=1.5, sky130_fd_pr__res_xhigh_po_1p41 is 1.41 um wide"]),
+    "resistor_w_past_limit": (lambda d: d["resistors"]["RT2"].update(w_um=1.41 * (1 + 2e-6)),
+                              ["RT2: resistors.RT2.w_um=", "sky130_fd_pr__res_xhigh_po_1p41 is 1.41 um wide"]),
+    "resistor_device_no_width": (lambda d: d["resistors"]["RCP"].update(device="sky130_fd_pr__res_xhigh_po"),
+                                 ["RCP: resistors.RCP.device='sky130_fd_pr__res_xhigh_po' carries no width"]),
+    "resistor_l_garbled": (lambda d: d["resistors"]["RCN"].update(l_um="213,63"),
+                           ["RCN: resistors.RCN.l_um='213,63', expected a positive number"]),
+    "resistor_count_zero": (lambda d: d["resistors"]["RCP"].update(count=0), ["RCP: resistors.RCP.count=0"]),
+    "resistor_count_text": (lambda d: d["resistors"]["RB1"].update(count="2"), ["RB1: resistors.RB1.count='2'"]),
+    "resistor_l_changed": (lambda d: d["resistors"]["RB2"].update(l_um=d["resistors"]["RB2"]["l_um"] + 0.01),
+                           ["XRB2_1: L=", "sizes file says resistors.RB2.l_um="]),
+    "resistor_ends_changed": (lambda d: d["resistors"]["RT2"].update(ends=["VDD", "STL"]),
+                              ["XRT2_1: ends VDD STR, expected VDD STL of RT2 in either order"]),
+    "resistor_body_changed": (lambda d: d["resistors"]["RB1"].update(body="VDD"),
+                              ["XRB1_1: body on VSS, expected VDD of RB1"]),
+    "resistor_removed": (lambda d: d["resistors"].pop("RCN"), ["XRCN: no device of the sizes file"]),
+    "resistor_added": (lambda d: d["resistors"].update(RX=dict(d["resistors"]["RCN"])),
+                       ["XRX: missing from the netlist"]),
+    "resistor_count_changed": (lambda d: d["resistors"]["RBR"].update(count=2),
+                               ["XRBR_1: missing from the netlist",
+                                "XRBR: no device of the sizes file, RBR has count=2"]),
 }
 
 

@@ -141,3 +141,39 @@ def test_add_ol_gbw_against_hand(tmp_path):
     netlist = (run.folder / "cells.spice").read_text()
     hand = (figs["gm_n_op"] + figs["gm_p_op"]) / (2 * math.pi * miller_capacitance(netlist))
     assert figs["gbw_hz"] == pytest.approx(hand, rel=0.25)
+
+
+# the report's own limits, a case just inside and just past each
+def passing_row(name="tt"):
+    cm = {"centre_ref_mv": 50.0, "gm_spread_pct": 5.0}
+    ol = {"dc_gain_db": 100.0, "gbw_hz": 260e3, "pm_deg": 60.0, "unity_last_hz": 250e3, "gain_margin_db": 10.0,
+          "p2_gbw": 10.0, "sink_margin_v": 0.1, "top_margin_v": 0.1}
+    return ar.Corner(name, cm, ol)
+
+
+LIMIT_CASES = [
+    ("cm", "centre_ref_mv", 99.9, 100.1, "Handover at tt"),
+    ("cm", "centre_ref_mv", -99.9, -100.1, "Handover at tt"),
+    ("cm", "gm_spread_pct", 9.99, 10.01, "Total gm spread at tt"),
+    ("ol", "dc_gain_db", 80.01, 79.99, "DC gain at tt"),
+    ("ol", "p2_gbw", 8.001, 7.999, "Second pole at tt"),
+    ("ol", "gbw_hz", 250.01e3, 249.99e3, "GBW at tt"),
+    ("ol", "sink_margin_v", 0.0, -0.001, "Fold sink device at tt"),
+    ("ol", "top_margin_v", 0.0, -0.001, "Fold top mirror device at tt"),
+]
+
+
+@pytest.mark.parametrize("group, key, inside, past, says", LIMIT_CASES)
+def test_report_limit_each_side(group, key, inside, past, says):
+    row = passing_row()
+    getattr(row, group)[key] = inside
+    assert ar.misses([row]) == []
+    getattr(row, group)[key] = past
+    found = ar.misses([row])
+    assert len(found) == 1 and found[0].startswith(says)
+
+
+def test_gbw_limit_holds_at_tt_only():
+    row = passing_row("ss")
+    row.ol["gbw_hz"] = 200e3
+    assert ar.misses([row]) == []

@@ -143,3 +143,130 @@ def test_garbled_bias_file_fails(tmp_path):
     (tmp_path / add.BIAS_SIZES).write_text("{ not json")
     with pytest.raises(add.SizingError, match="not JSON"):
         add.size(root=tmp_path)
+
+
+# offset and noise of the fold sources by hand
+class StubCorner:
+    """Stands in for a corner where offset_terms reads the n tail mirror MMD: gm/ID 10 at any current."""
+
+    def point(self, kind, current, w_um, l_um, vds, vsb=0.0):
+        return {"gm": 10.0 * current, "id": current, "vgs": 0.8}
+
+    def vgs(self, kind, current, w_um, l_um, vds, vsb=0.0):
+        return 0.8
+
+
+def stub_sizes():
+    def dev(w, l, nf=1, count=1):
+        return {"w_um": w, "l_um": l, "nf": nf, "count": count}
+
+    def res(l, count):
+        return {"w_um": 1.41, "l_um": l, "count": count}
+
+    return {"devices": {"MP1": dev(20.0, 4.0, 16), "MN1": dev(20.0, 4.0, 9), "MB1": dev(6.0, 4.0, 1, 2),
+                        "MT1": dev(5.0, 4.0, 1, 2), "M2": dev(4.0, 2.0, 1, 15), "MMD": dev(4.0, 4.0),
+                        "MMO": dev(4.0, 4.0)},
+            "resistors": {"RB1": res(300.0, 2), "RT1": res(300.0, 2)}}
+
+
+STUB_INPUTS = {"a_vt": {"nfet": 11.0e-3, "pfet": 17.0e-3}, "a_beta": {"nfet": 0.001, "pfet": 0.004}, "a_r": 0.05}
+
+
+def unit(current, gm, gm_eff, gmbs=0.0, r_ohm=470e3):
+    return {"id": current, "gm": gm, "gm_eff": gm_eff, "gmbs": gmbs, "r_ohm": r_ohm}
+
+
+def stub_points():
+    gm_in = 18e-6
+    pts = {"p": {"gm": gm_in, "id": 0.95e-6}, "n": {"gm": gm_in, "id": 1.0e-6},
+           "mid_p": {"gm": 10e-6, "id": 0.63e-6}, "mid_n": {"gm": 8e-6, "id": 0.34e-6}, "tail": 1.9e-6}
+    sink = unit(1.25e-6, 20e-6, 2e-6)
+    tops = {"p": unit(0.8e-6, 14e-6, 1.8e-6), "n": unit(1.7e-6, 25e-6, 2.2e-6), "mid": unit(1.2e-6, 19e-6, 2e-6)}
+    return pts, sink, tops
+
+
+def test_pair_and_resistor_sigma_hand():
+    # sqrt(11^2 + (1/10)^2) mV um over sqrt(100 um2) = 1.100045 mV
+    assert add.pair_sigma(11e-3, 0.001, 100.0, 10.0) == pytest.approx(1.100045e-3, rel=1e-6)
+    # sqrt(2) 0.05 / sqrt(1.41 x 300 x 2) = 0.2431 %
+    assert add.resistor_sigma(0.05, 1.41, 300.0, 2) == pytest.approx(2.4313e-3, rel=1e-4)
+
+
+def test_fold_offset_term_against_hand():
+    """The sink devices' term in the p region: the pair sigma of two sides of 2 units (48 um2 a side, gm/ID 16)
+    times the side's output gm, 2 x 2 uS, over the p device's gm of 18 uS."""
+    pts, sink, tops = stub_points()
+    got = add.offset_terms(StubCorner(), stub_sizes(), STUB_INPUTS, pts, sink, tops, r1=1e8)
+    hand_pair = math.hypot(11.0, 1.0 / 16) / math.sqrt(48.0)
+    hand = hand_pair * (2 * 2e-6) / 18e-6
+    assert got["regions"]["p"]["terms_mv"]["sink devices"] == pytest.approx(hand, rel=1e-4)
+    # the ratio the other way round, gm_in over gm_fold, is 20 times the figure and must not pass
+    assert got["regions"]["p"]["terms_mv"]["sink devices"] != pytest.approx(hand_pair * 18e-6 / (2 * 2e-6), rel=0.1)
+    # top resistors: the pair sigma of 2 x 300 um units, the side's 2 x 1.2 uA, less the part the device takes
+    hand_res = math.sqrt(2) * 0.05 / math.sqrt(1.41 * 300 * 2) * 2 * 1.2e-6 * (1 - 2 / 19) / 18e-6 * 1e3
+    assert got["regions"]["mid"]["terms_mv"]["top resistors"] == pytest.approx(hand_res, rel=1e-4)
+
+
+def test_step_counts_the_top_mirror_once_per_region():
+    """The top mirror's device term in the step is its n-region share less its p-region share."""
+    pts, sink, tops = stub_points()
+    got = add.offset_terms(StubCorner(), stub_sizes(), STUB_INPUTS, pts, sink, tops, r1=1e8)
+    side = math.hypot(17.0, 4.0 / (25 / 1.7)) / math.sqrt(40.0), math.hypot(17.0, 4.0 / (14 / 0.8)) / math.sqrt(40.0)
+    hand = abs(side[0] * 2 * 2.2e-6 / 18e-6 - side[1] * 2 * 1.8e-6 / 18e-6)
+    assert got["step_terms_mv"]["top devices"] == pytest.approx(hand, rel=1e-4)
+    # the sinks carry the same current in both regions, and the regions' gm are equal here
+    assert got["step_terms_mv"]["sink devices"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fold_resistor_noise_against_hand():
+    """4 k T R (g gm_eff / gm)^2 a unit, 2 x 2 units, over the p device's gm squared, at 27 C."""
+    pts, sink, tops = stub_points()
+    sizes = stub_sizes()
+    fit = {"temp_c": 27.0, "devices": {k: {"gm_id_range": [4.0, 22.0], "l_range_um": [0.5, 4.0], "af": 0.9,
+                                           "kf": {"terms": list(add.noise.TERMS), "coefficients": [-25, 0, 0, 0, 0]},
+                                           "gamma": {"terms": list(add.noise.TERMS),
+                                                     "coefficients": [0, 0, 0, 0, 0]}}
+                                       for k in ("nfet", "pfet")}}
+    got = add.noise_terms(sizes, {**STUB_INPUTS, "noise": fit}, pts, sink, tops)
+    four_kt = 4 * 1.380649e-23 * 300.15
+    hand = math.sqrt(4 * four_kt * 470e3 * 2e-6 ** 2) / 18e-6 * 1e9
+    assert got["regions"]["p"]["spot_nv_rthz"]["sink resistors"] == pytest.approx(hand, rel=1e-3)
+
+
+@pytest.mark.parametrize("values, key", [({"tt": 1.0, "ff": 2.0}, "ff"), ({"ff": 2.0, "tt": 1.0}, "ff"),
+                                         ({"a": 3.0, "b": 3.0}, "a")])
+def test_greatest_in_both_orders(values, key):
+    assert add.greatest(values) == key
+
+
+def test_greatest_of_nothing_fails():
+    with pytest.raises(add.SizingError, match="no value"):
+        add.greatest({})
+
+
+def test_sizes_file_offset_and_noise(sizes):
+    o = sizes["offset"]
+    assert o["sigma_mid_mv"] == sizes["predicted"]["tt"]["offset"]["regions"]["mid"]["total_mv"]
+    assert o["aim_met"] == (o["greatest_sigma_mid_mv"] <= o["aim_mv"])
+    assert set(sizes["noise"]["regions"]) == {"p", "n", "mid"}
+    # the stacks put each fold device SOURCE_MARGIN_V above Vdsat in the n region at tt, so more at mid-rail
+    tt = sizes["predicted"]["tt"]
+    assert tt["sink_margin_v"] >= add.SOURCE_MARGIN_V - 2e-3
+    assert tt["top_margin_v"] >= add.SOURCE_MARGIN_V - 2e-3
+
+
+def test_limits_without_offset_row_fail(tmp_path):
+    for path in (add.BIAS_SIZES, add.RNET_SIZES):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(REPO / path, tmp_path / path)
+    text = (REPO / add.LIMITS).read_text()
+    (tmp_path / add.LIMITS).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / add.LIMITS).write_text(text.replace('name = "offset"', 'name = "offset_gone"'))
+    with pytest.raises(add.SizingError, match="no offset row"):
+        add.size(root=tmp_path, tables_dir=REPO / "build" / "gmid")
+
+
+def test_missing_noise_fit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(add.noise, "noise_path", lambda: tmp_path / "noise.json")
+    with pytest.raises(add.SizingError, match="no noise coefficients"):
+        add.size(root=REPO, tables_dir=REPO / "build" / "gmid")

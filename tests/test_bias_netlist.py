@@ -159,6 +159,20 @@ def swap_ports(text):
     return "\n".join(lines) + "\n"
 
 
+def move_port(text, port, place):
+    """The .subckt card with port moved to place among the ports, or dropped when place is None."""
+    lines = text.splitlines()
+    i = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt "))
+    words = lines[i].split()
+    ports = words[2:]
+    assert port in ports, words
+    ports.remove(port)
+    if place is not None:
+        ports.insert(place, port)
+    lines[i] = " ".join(words[:2] + ports)
+    return "\n".join(lines) + "\n"
+
+
 # real netlist
 def test_makefile_lines():
     text = (REPO / "xschem/xschem.mk").read_text()
@@ -296,6 +310,20 @@ FAULTS = {
                        "XRREF_2 of model res_xhigh_po_0p69", ["XRREF_2: model sky130_fd_pr__res_xhigh_po_0p69"]),
     "ports_out_of_order": (swap_ports, "VBN_ADD and VBP_ADD swapped on the .subckt card",
                            ["scamp_bias: ports VDD VSS VBP_ADD VBN_ADD "]),
+    "vbf_port_missing": (lambda t: move_port(t, "VBF_ADD", None), "VBF_ADD dropped from the .subckt card",
+                         ["scamp_bias: ports VDD VSS ", " VBP_OUT,"]),
+    "vbf_port_among_add": (lambda t: move_port(t, "VBF_ADD", 6), "VBF_ADD after VCP_ADD on the .subckt card",
+                           ["scamp_bias: ports VDD VSS VBN_ADD VBP_ADD VCN_ADD VCP_ADD VBF_ADD VBN_MAIN"]),
+    "current_output_missing": (lambda t: drop_card(t, "XMPF_add"), "XMPF_add deleted",
+                               ["XMPF_add: missing from the netlist"]),
+    "current_output_on_vcn": (lambda t: set_nodes(t, "XMPF_add", ["VCN_ADD"]), "the drain of XMPF_add on VCN_ADD",
+                              ["XMPF_add: terminals VCN_ADD PD VDD VDD, expected VBF_ADD PD VDD VDD"]),
+    "current_output_gate_on_vbn": (lambda t: set_nodes(t, "XMPC_add", ["VCN_ADD", "VBN_ADD"]),
+                                   "the gate of XMPC_add on VBN_ADD",
+                                   ["XMPC_add: terminals VCN_ADD VBN_ADD VDD VDD, expected VCN_ADD PD VDD VDD"]),
+    "add_diode_drawn_again": (lambda t: set_nodes(copy_card(t, "XMNC_main", "XMNC_add"), "XMNC_add",
+                                                  ["VCN_ADD", "VCN_ADD"]),
+                              "the diode XMNC_add on VCN_ADD again", ["XMNC_add: no device of the sizes file"]),
     "truncated_no_ends": (lambda t: t[: len(t) // 2], "the text cut in half (no .ends)",
                           [".subckt scamp_bias has no .ends"]),
     "empty": (lambda t: "", "no text at all", ["0 .subckt scamp_bias cards"]),
@@ -346,6 +374,9 @@ SIZES_FAULTS = {
     "capacitor_plates_swapped": (lambda d: d["compensation"].update(a=d["compensation"]["b"], b=d["compensation"]["a"]),
                                  ["XC1: terminals NA VSS, expected VSS NA"]),
     "device_removed": (lambda d: d["devices"].pop("MNP_out"), ["XMNP_out: no device of the sizes file"]),
+    "add_diode_in_sizes": (lambda d: d["devices"].update(MPQ_add=dict(d["devices"]["MPQ_main"])),
+                           ["XMPQ_add: missing from the netlist"]),
+    "current_output_nf_changed": (lambda d: d["devices"]["MPF_add"].update(nf=2), ["XMPF_add: W=", "XMPF_add: nf="]),
     "device_added": (lambda d: d["devices"].update(MNX_out=dict(d["devices"]["MNP_out"])),
                      ["XMNX_out: missing from the netlist"]),
     "resistor_units_more": (lambda d: d["reference"]["resistor"].update(units=d["reference"]["resistor"]["units"] + 1),

@@ -62,11 +62,43 @@ def test_reference_solves_vgs_over_r(sizes):
 
 
 def test_totals_by_hand():
-    # I_ref 5 uA, I_u = 1.25 uA: bias 2 x 5 + (5 + 5 + 2) x 1.25 + 1 = 26 uA; add 36 x 1.25 = 45 uA
+    # I_ref 5 uA, I_u = 1.25 uA: add legs 2 + 2 + 1 + 1, main 2 + 3, out 2, so bias 2 x 5 + 13 x 1.25 + 1 = 27.25 uA
     got = bias.totals(5e-6, {"add": 36, "main": 64, "out": 72})
-    assert got["bias_ua"] == pytest.approx(26.0)
+    assert got["bias_ua"] == pytest.approx(27.25)
     assert got["add_ua"] == pytest.approx(45.0)
-    assert got["total_ua"] == pytest.approx(26.0 + 45.0 + 80.0 + 90.0)
+    assert (got["add_vcn_ua"], got["add_vcp_ua"], got["add_vbf_ua"]) == pytest.approx((2.5, 1.25, 1.25))
+    assert got["total_ua"] == pytest.approx(27.25 + 45.0 + 80.0 + 90.0)
+
+
+def test_leg_units():
+    assert [bias.leg_units(b) for b in ("add", "main", "out")] == [6, 5, 2]
+
+
+def test_ports_keep_their_places():
+    ratios = {"add": 36, "main": 64, "out": 72}
+    assert bias.ports(ratios) == ["VDD", "VSS", "VBN_ADD", "VBP_ADD", "VCN_ADD", "VCP_ADD", "VBN_MAIN", "VBP_MAIN",
+                                  "VCN_MAIN", "VCP_MAIN", "VBN_OUT", "VBP_OUT", "VBF_ADD"]
+    assert bias.ports({"main": 64, "out": 72}) == ["VDD", "VSS", "VBN_MAIN", "VBP_MAIN", "VCN_MAIN", "VCP_MAIN",
+                                                   "VBN_OUT", "VBP_OUT"]
+
+
+def test_ports_as_signoff_reads_them(sizes):
+    text = (REPO / "signoff" / "scamp.toml").read_text()
+    cell = text[text.index('name = "scamp_bias"'):].split("[[", 1)[0]
+    line = next(ln for ln in cell.splitlines() if ln.startswith("ports = "))
+    assert line.split("=", 1)[1].strip().strip('"').split() == sizes["ports"]
+
+
+def test_add_branch_devices(sizes):
+    devices = sizes["devices"]
+    assert "MNC_add" not in devices and "MPQ_add" not in devices
+    assert "MNC_main" in devices and "MPQ_main" in devices and "MPF_main" not in devices
+    mirror = devices["MPN_add"]
+    for name, units in (("MPC_add", 2), ("MPF_add", 1)):
+        assert devices[name] == {**mirror, "nf": units}
+    assert devices["MNQ_add"] == sizes["units"]["nfet"]
+    assert sizes["branches"]["add"]["current_outputs"] == {"VCN": 2, "VCP": 1, "VBF": 1}
+    assert not sizes["branches"]["add"]["cascoded"] and sizes["branches"]["main"]["cascoded"]
 
 
 def test_vgs_r_beats_constant_gm(sizes):
@@ -87,6 +119,9 @@ def test_fingers(width, finger, nf):
     (["--iref-ua", "-5"], "reference current -5.0 uA must be greater than zero"),
     (["--branch", "add=45", "--branch", "tail=10"], "branch 'tail' is not a branch of the plan"),
     (["--branch", "add=-45"], "branch add current -45.0 uA must be greater than zero"),
+    (["--iref-ua", "0"], "reference current 0.0 uA must be greater than zero"),
+    (["--iref-ua", "nan"], "reference current nan uA must be greater than zero"),
+    (["--branch", "main=0"], "branch main current 0.0 uA must be greater than zero"),
     (["--kit", "nokit"], "kit 'nokit'"),
 ])
 def test_bad_input_fails_and_writes_nothing(tmp_path, args, says):
@@ -98,6 +133,21 @@ def test_bad_input_fails_and_writes_nothing(tmp_path, args, says):
     assert not out.exists()
 
 
+def test_out_folder_fails(tmp_path):
+    proc = subprocess.run([sys.executable, "-m", "lizampsizer", "size", "bias", "--out", str(tmp_path)],
+                          capture_output=True, text=True, cwd=REPO)
+    assert proc.returncode == 1 and f"--out {tmp_path} is a folder" in proc.stderr
+
+
+@pytest.mark.parametrize("args, says", [(["--branch", "add=4x5"], "'4x5' is not a number"),
+                                        (["--iref-ua", "five"], "invalid float value: 'five'")])
+def test_garbled_input_fails(tmp_path, args, says):
+    out = tmp_path / "scamp_bias.sizes.json"
+    proc = subprocess.run([sys.executable, "-m", "lizampsizer", "size", "bias", "--out", str(out), *args],
+                          capture_output=True, text=True, cwd=REPO)
+    assert proc.returncode == 2 and says in proc.stderr and not out.exists()
+
+
 def test_garbled_branch_fails(tmp_path):
     out = tmp_path / "scamp_bias.sizes.json"
     proc = subprocess.run([sys.executable, "-m", "lizampsizer", "size", "bias", "--out", str(out),
@@ -107,5 +157,5 @@ def test_garbled_branch_fails(tmp_path):
 
 def test_sizes_file_says_how_it_was_made(sizes):
     assert sizes["generated"].startswith("Written by `lizampsizer size bias`")
-    assert sizes["ports"][:2] == ["VDD", "VSS"] and len(sizes["ports"]) == 12
+    assert sizes["ports"][:2] == ["VDD", "VSS"] and len(sizes["ports"]) == 13
     assert all(math.isfinite(v["simulated"]["total_ua"]) for v in sizes["predicted"].values())

@@ -360,8 +360,12 @@ SIZES_FAULTS = {
     "no_devices": (lambda d: d.pop("devices"), lambda s: ["no check for cell scamp_main"]),
     "capacitors_no_table": (lambda d: d.update(capacitors=["CM1", "CM2"]),
                             lambda s: ["capacitors: capacitors in the sizes file is no table"]),
-    "resistors_section": (lambda d: d.update(resistors={}),
-                          lambda s: ["resistors: a section of the sizes file that the check does not read"]),
+    "resistor_not_drawn": (lambda d: d.update(resistors={"RX": {
+                               "device": "sky130_fd_pr__res_xhigh_po_1p41", "w_um": 1.41, "l_um": 10.0, "count": 1,
+                               "ends": ["OUT", "VSS"], "body": "VSS"}}),
+                           lambda s: ["XRX: missing from the netlist"]),
+    "unknown_section": (lambda d: d.update(wells={}),
+                        lambda s: ["wells: a section of the sizes file that the check does not read"]),
 }
 
 

@@ -277,7 +277,8 @@ def test_predict_outside_signoff_fails():
 
 # decks
 def test_held_deck_holds_the_bias_lines_and_leaves_out_scamp_bias():
-    servo = {"inn_servo": 1.5, "vbn_servo": 1.05, "vbp_servo": 1.69, "vcn_servo": 1.43, "vcp_servo": 1.37}
+    servo = {"inn_servo": 1.5, "vbn_servo": 1.05, "vbp_servo": 1.69, "vcn_servo": 2.06, "vcp_servo": 1.34,
+             "vbf_servo": 1.43}
     deck = predict.held_deck(Path("header.spice"), Path("cells.spice"), 300e3, 300e3, servo)
     assert "scamp_bias" not in deck
     for net in predict.BIAS_NETS:

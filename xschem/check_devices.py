@@ -26,6 +26,7 @@ BRANCH_TERMINALS = {
     "MNC": ("VCN_{b}", "VCN_{b}", "VSS", "VSS"),
     "MNQ": ("VCP_{b}", "VBN_{b}", "VSS", "VSS"),
     "MPQ": ("VCP_{b}", "VCP_{b}", "VDD", "VDD"),
+    "MPF": ("VBF_{b}", "PD", "VDD", "VDD"),
 }
 STACK = "MSN"
 CAPACITOR = "XC1"
@@ -309,9 +310,11 @@ def check_cmiller(sizes, body):
 # keys of an entry of a sizes file that lists every device with its terminals and count
 DEVICE_KEYS = ("device", "w_um", "l_um", "nf", "count", "terminals")
 CAPACITOR_KEYS = ("device", "w_um", "l_um", "count", "top", "bottom")
+RESISTOR_KEYS = ("device", "w_um", "l_um", "count", "ends", "body")
 TERMINAL_KEYS = ("d", "g", "s", "b")
 # A section beyond these fails the check, so that a group of devices it does not read never passes unchecked.
-LISTED_SECTIONS = ("generated", "cell", "kit", "ports", "devices", "capacitors", "choices", "handover", "predicted")
+LISTED_SECTIONS = ("generated", "cell", "kit", "ports", "devices", "resistors", "capacitors", "choices", "handover",
+                   "offset", "noise", "predicted")
 
 
 def whole(value):
@@ -330,6 +333,12 @@ def is_unit_of(instance, name):
     return instance == f"X{name}" or re.fullmatch(re.escape(f"X{name}_") + "[0-9]+", instance) is not None
 
 
+def device_width(device):
+    """The width in um that a kit resistor carries in its name (1.41 for ..._1p41), None when it carries none."""
+    match = re.search(r"_([0-9]+)p([0-9]+)$", device) if isinstance(device, str) else None
+    return float(f"{match.group(1)}.{match.group(2)}") if match else None
+
+
 def entry_problems(group, name, entry, keys):
     """What keeps an entry of the sizes file from being checked, each message naming the entry."""
     where = f"{group}.{name}"
@@ -346,6 +355,18 @@ def entry_problems(group, name, entry, keys):
         if not positive(entry[key]):
             errors.append(f"{name}: {where}.{key}={entry[key]!r}, expected a positive number")
     nets = [entry[key] for key in ("top", "bottom") if key in keys]
+    if "ends" in keys:
+        ends = entry["ends"]
+        if not isinstance(ends, list) or len(ends) != 2:
+            return errors + [f"{name}: {where}.ends={ends!r}, expected two nets"]
+        if ends[0] == ends[1]:
+            errors.append(f"{name}: both ends of {where} on {ends[0]!r}")
+        width = device_width(entry["device"])
+        if width is None:
+            errors.append(f"{name}: {where}.device={entry['device']!r} carries no width")
+        elif positive(entry["w_um"]) and not close(entry["w_um"], width):
+            errors.append(f"{name}: {where}.w_um={entry['w_um']!r}, {entry['device']} is {width:g} um wide")
+        nets = [*ends, entry["body"]]
     if "terminals" in keys:
         terminals = entry["terminals"]
         if not isinstance(terminals, dict) or any(key not in terminals for key in TERMINAL_KEYS):
@@ -356,12 +377,33 @@ def entry_problems(group, name, entry, keys):
     return errors
 
 
+def check_resistor_unit(name, card, entry, where, owner):
+    """One unit of a resistor entry: the device, L, the two ends in either order and the body."""
+    nodes, model, params = card
+    errors = []
+    if model != entry["device"]:
+        errors.append(f"{name}: model {model}, sizes file says {entry['device']}")
+    if "w" in params:
+        errors.append(f"{name}: W={params['w']}, the width of {entry['device']} is fixed by the device")
+    if not close(number(params.get("l")), float(entry["l_um"])):
+        errors.append(f"{name}: L={params.get('l')}, sizes file says {where}.l_um={entry['l_um']}")
+    if len(nodes) != 3:
+        return errors + [f"{name}: {len(nodes)} nodes, a unit has r0 r1 sub"]
+    if sorted(nodes[:2]) != sorted(entry["ends"]):
+        errors.append(f"{name}: ends {nodes[0]} {nodes[1]}, expected {' '.join(entry['ends'])} of {owner} "
+                      "in either order")
+    if nodes[2] != entry["body"]:
+        errors.append(f"{name}: body on {nodes[2]}, expected {entry['body']} of {owner}")
+    return errors
+
+
 def check_listed(sizes, body):
-    """Each unit of each device and capacitor of the sizes file, as count instances on the terminals it lists."""
+    """Each unit of each device, resistor and capacitor of the sizes file, as count instances on the nets it
+    lists."""
     errors = [f"{key}: a section of the sizes file that the check does not read, a listed cell carries only "
               f"{', '.join(LISTED_SECTIONS)}" for key in sizes if key not in LISTED_SECTIONS]
     want, entries, unchecked = {}, {}, []
-    for group, keys in (("devices", DEVICE_KEYS), ("capacitors", CAPACITOR_KEYS)):
+    for group, keys in (("devices", DEVICE_KEYS), ("resistors", RESISTOR_KEYS), ("capacitors", CAPACITOR_KEYS)):
         section = sizes.get(group, {})
         if not isinstance(section, dict):
             errors.append(f"{group}: {group} in the sizes file is no table")
@@ -406,6 +448,9 @@ def check_listed(sizes, body):
                 errors += check_capacitor(unit, cards[unit], entry, (entry["top"], entry["bottom"]),
                                           f"capacitors.{name}")
                 continue
+            if group == "resistors":
+                errors += check_resistor_unit(unit, cards[unit], entry, f"resistors.{name}", name)
+                continue
             errors += check_transistor(unit, entry, nodes, model, params)
             nets = tuple(entry["terminals"][key] for key in TERMINAL_KEYS)
             if tuple(nodes) != nets:
@@ -416,7 +461,11 @@ def check_listed(sizes, body):
                          if group == "devices" and entry["count"] > 1)
     summary = f"{transistors} transistors of {len(sizes.get('devices', {}))} devices (units: {repeated or 'none'})"
     for name, (group, entry) in entries.items():
-        if group == "capacitors":
+        if group == "resistors":
+            noun = "unit" if entry["count"] == 1 else "units"
+            summary += (f", {name} {entry['count']} {noun} of {entry['device']} L={entry['l_um']} "
+                        f"from {entry['ends'][0]} to {entry['ends'][1]}")
+        elif group == "capacitors":
             summary += (f", {name} {entry['count']} units of {entry['device']} W={entry['w_um']} L={entry['l_um']} "
                         f"MF=1 from {entry['top']} to {entry['bottom']}")
     return errors, summary + ", terminals as listed"

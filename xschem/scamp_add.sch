@@ -4,12 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {scamp_add: AddAmp, p and n input pairs, REF switch, folded cascode and Miller-compensated second stage} -400 -660 0 0 0.5 0.5 {}
+T {scamp_add: AddAmp, p and n input pairs, REF switch, folded cascode and Miller-compensated second stage} -400 -760 0 0 0.5 0.5 {}
 T {Every W, L, nf and count comes from design/scamp_add.sizes.json (xschem/sizes.tcl), where a transistor's W
-is the finger width times nf. A device or capacitor of count N is drawn once, and its name lists the units
-NAME_1 to NAME_N (sizes_instances), so xschem writes one card per unit and the netlist follows the count.
+is the finger width times nf. A device, resistor or capacitor of count N is drawn once, and its name lists the
+units NAME_1 to NAME_N (sizes_instances), so xschem writes one card per unit and the netlist follows the count.
+A resistor unit is a res_xhigh_po_1p41 of the kit's fixed W with the L of the resistors section, and the units
+of one resistor sit in parallel between its two ends.
+The fold sinks MB1 and MB2 and the top mirror MT1 and MT2 sit over resistors to their rails, and the wells of
+MT1, MT2 and MCP are on VDD, so that a junction holds each of their sources within a diode of the rail. The diodes MBR, MCD and MCP set VBF, VCN and VCP from the
+currents that scamp_bias feeds into them, each over its own resistor.
 The nulling device MRZ is a pfet in triode, its gate on VSS and its well on OUT1.
-xschem/check_devices.py fails the netlist when a unit, a terminal or a size differs from the sizes file.} -400 -600 0 0 0.3 0.3 {}
+xschem/check_devices.py fails the netlist when a unit, a terminal or a size differs from the sizes file.} -400 -700 0 0 0.3 0.3 {}
 T {ports} -400 -340 0 0 0.4 0.4 {}
 C {iopin.sym} -380 -300 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {iopin.sym} -380 -260 0 0 {name=p2 lab=VSS sim_pinnumber=2}
@@ -21,6 +26,7 @@ C {ipin.sym} -380 -60 0 0 {name=p7 lab=VBN sim_pinnumber=7}
 C {ipin.sym} -380 -20 0 0 {name=p8 lab=VBP sim_pinnumber=8}
 C {ipin.sym} -380 20 0 0 {name=p9 lab=VCN sim_pinnumber=9}
 C {ipin.sym} -380 60 0 0 {name=p10 lab=VCP sim_pinnumber=10}
+C {ipin.sym} -380 100 0 0 {name=p11 lab=VBF sim_pinnumber=11}
 T {input pairs on their own tails as bodies, REF switch and n tail mirror} 20 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -340 0 0 {name="tcleval([sizes_instances scamp_add devices MT])"
 L="tcleval([sizes_get scamp_add devices MT l_um])"
@@ -195,8 +201,8 @@ N 920 -170 920 -130 {lab=NTAIL}
 N 720 -130 920 -130 {lab=NTAIL}
 N 720 -130 720 -90 {lab=NTAIL}
 C {lab_wire.sym} 820 -130 0 0 {name=l24 lab=NTAIL}
-T {folded cascode, MT1 and MT2 mirror on MIR} 1140 -460 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 -300 0 1 {name="tcleval([sizes_instances scamp_add devices MT1])"
+T {folded cascode, degenerated sinks and mirror, bias diodes} 1180 -460 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1520 -240 0 1 {name="tcleval([sizes_instances scamp_add devices MT1])"
 L="tcleval([sizes_get scamp_add devices MT1 l_um])"
 W="tcleval([sizes_width scamp_add MT1])"
 nf="tcleval([sizes_get scamp_add devices MT1 nf])"
@@ -210,7 +216,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -300 0 0 {name="tcleval([sizes_instances scamp_add devices MT2])"
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1780 -240 0 0 {name="tcleval([sizes_instances scamp_add devices MT2])"
 L="tcleval([sizes_get scamp_add devices MT2 l_um])"
 W="tcleval([sizes_width scamp_add MT2])"
 nf="tcleval([sizes_get scamp_add devices MT2 nf])"
@@ -224,13 +230,40 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1240 -300 1300 -300 {lab=MIR}
-N 1300 -300 1460 -300 {lab=MIR}
-N 1200 -300 1170 -300 {lab=VDD}
-C {lab_pin.sym} 1170 -300 0 0 {name=l25 sig_type=std_logic lab=VDD}
-N 1500 -300 1530 -300 {lab=VDD}
-C {lab_pin.sym} 1530 -300 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 -180 0 1 {name="tcleval([sizes_instances scamp_add devices MPC1])"
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1500 -340 2 1 {name="tcleval([sizes_instances scamp_add resistors RT1])"
+L="tcleval([sizes_get scamp_add resistors RT1 l_um])"
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 -340 2 0 {name="tcleval([sizes_instances scamp_add resistors RT2])"
+L="tcleval([sizes_get scamp_add resistors RT2 l_um])"
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1
+}
+N 1450 -390 1500 -390 {lab=VDD}
+N 1500 -390 1800 -390 {lab=VDD}
+C {lab_pin.sym} 1450 -390 0 0 {name=l25 sig_type=std_logic lab=VDD}
+N 1500 -390 1500 -370 {lab=VDD}
+N 1480 -340 1460 -340 {lab=VSS}
+C {lab_pin.sym} 1460 -340 0 0 {name=l26 sig_type=std_logic lab=VSS}
+N 1500 -310 1500 -290 {lab=STL}
+N 1500 -290 1500 -270 {lab=STL}
+N 1500 -240 1470 -240 {lab=VDD}
+C {lab_wire.sym} 1470 -240 2 0 {name=l27a lab=VDD}
+C {lab_wire.sym} 1500 -280 1 0 {name=l27 lab=STL}
+N 1800 -390 1800 -370 {lab=VDD}
+N 1820 -340 1840 -340 {lab=VSS}
+C {lab_pin.sym} 1840 -340 0 1 {name=l28 sig_type=std_logic lab=VSS}
+N 1800 -310 1800 -290 {lab=STR}
+N 1800 -290 1800 -270 {lab=STR}
+N 1800 -240 1830 -240 {lab=VDD}
+C {lab_wire.sym} 1830 -240 0 0 {name=l29a lab=VDD}
+C {lab_wire.sym} 1800 -280 1 0 {name=l29 lab=STR}
+N 1540 -240 1600 -240 {lab=MIR}
+N 1600 -240 1760 -240 {lab=MIR}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1520 -100 0 1 {name="tcleval([sizes_instances scamp_add devices MPC1])"
 L="tcleval([sizes_get scamp_add devices MPC1 l_um])"
 W="tcleval([sizes_width scamp_add MPC1])"
 nf="tcleval([sizes_get scamp_add devices MPC1 nf])"
@@ -244,7 +277,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 -180 0 0 {name="tcleval([sizes_instances scamp_add devices MPC2])"
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1780 -100 0 0 {name="tcleval([sizes_instances scamp_add devices MPC2])"
 L="tcleval([sizes_get scamp_add devices MPC2 l_um])"
 W="tcleval([sizes_width scamp_add MPC2])"
 nf="tcleval([sizes_get scamp_add devices MPC2 nf])"
@@ -258,15 +291,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1240 -180 1380 -180 {lab=VCP}
-N 1380 -180 1460 -180 {lab=VCP}
-N 1380 -180 1380 -200 {lab=VCP}
-C {lab_pin.sym} 1380 -200 3 0 {name=l27 sig_type=std_logic lab=VCP}
-N 1200 -180 1170 -180 {lab=FTL}
-C {lab_pin.sym} 1170 -180 0 0 {name=l28 sig_type=std_logic lab=FTL}
-N 1500 -180 1530 -180 {lab=FTR}
-C {lab_pin.sym} 1530 -180 0 1 {name=l29 sig_type=std_logic lab=FTR}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 -60 0 1 {name="tcleval([sizes_instances scamp_add devices MNC1])"
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 40 0 1 {name="tcleval([sizes_instances scamp_add devices MNC1])"
 L="tcleval([sizes_get scamp_add devices MNC1 l_um])"
 W="tcleval([sizes_width scamp_add MNC1])"
 nf="tcleval([sizes_get scamp_add devices MNC1 nf])"
@@ -280,7 +305,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 -60 0 0 {name="tcleval([sizes_instances scamp_add devices MNC2])"
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1780 40 0 0 {name="tcleval([sizes_instances scamp_add devices MNC2])"
 L="tcleval([sizes_get scamp_add devices MNC2 l_um])"
 W="tcleval([sizes_width scamp_add MNC2])"
 nf="tcleval([sizes_get scamp_add devices MNC2 nf])"
@@ -294,15 +319,46 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1240 -60 1380 -60 {lab=VCN}
-N 1380 -60 1460 -60 {lab=VCN}
-N 1380 -60 1380 -80 {lab=VCN}
-C {lab_pin.sym} 1380 -80 3 0 {name=l30 sig_type=std_logic lab=VCN}
-N 1200 -60 1170 -60 {lab=VSS}
-C {lab_pin.sym} 1170 -60 0 0 {name=l31 sig_type=std_logic lab=VSS}
-N 1500 -60 1530 -60 {lab=VSS}
-C {lab_pin.sym} 1530 -60 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1220 60 0 1 {name="tcleval([sizes_instances scamp_add devices MB1])"
+N 1500 -210 1500 -170 {lab=FTL}
+N 1500 -170 1500 -130 {lab=FTL}
+N 1500 -170 1460 -170 {lab=FTL}
+C {lab_pin.sym} 1460 -170 0 0 {name=l30 sig_type=std_logic lab=FTL}
+N 1500 -100 1470 -100 {lab=FTL}
+C {lab_pin.sym} 1470 -100 0 0 {name=l31 sig_type=std_logic lab=FTL}
+N 1500 -70 1500 -30 {lab=MIR}
+N 1500 -30 1500 10 {lab=MIR}
+N 1500 40 1470 40 {lab=VSS}
+C {lab_pin.sym} 1470 40 0 0 {name=l32 sig_type=std_logic lab=VSS}
+N 1500 70 1500 110 {lab=FBL}
+N 1500 110 1500 150 {lab=FBL}
+N 1500 110 1460 110 {lab=FBL}
+C {lab_pin.sym} 1460 110 0 0 {name=l33 sig_type=std_logic lab=FBL}
+N 1800 -210 1800 -170 {lab=FTR}
+N 1800 -170 1800 -130 {lab=FTR}
+N 1800 -170 1840 -170 {lab=FTR}
+C {lab_pin.sym} 1840 -170 0 1 {name=l34 sig_type=std_logic lab=FTR}
+N 1800 -100 1830 -100 {lab=FTR}
+C {lab_pin.sym} 1830 -100 0 1 {name=l35 sig_type=std_logic lab=FTR}
+N 1800 -70 1800 -30 {lab=OUT1}
+N 1800 -30 1800 10 {lab=OUT1}
+N 1800 40 1830 40 {lab=VSS}
+C {lab_pin.sym} 1830 40 0 1 {name=l36 sig_type=std_logic lab=VSS}
+N 1800 70 1800 110 {lab=FBR}
+N 1800 110 1800 150 {lab=FBR}
+N 1800 110 1840 110 {lab=FBR}
+C {lab_pin.sym} 1840 110 0 1 {name=l37 sig_type=std_logic lab=FBR}
+N 1540 -100 1680 -100 {lab=VCP}
+N 1680 -100 1760 -100 {lab=VCP}
+N 1680 -100 1680 -120 {lab=VCP}
+C {lab_pin.sym} 1680 -120 3 0 {name=l38 sig_type=std_logic lab=VCP}
+N 1540 40 1680 40 {lab=VCN}
+N 1680 40 1760 40 {lab=VCN}
+N 1680 40 1680 20 {lab=VCN}
+C {lab_pin.sym} 1680 20 3 0 {name=l39 sig_type=std_logic lab=VCN}
+N 1500 -30 1600 -30 {lab=MIR}
+N 1600 -30 1600 -240 {lab=MIR}
+C {lab_wire.sym} 1560 -30 0 0 {name=l40 lab=MIR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1520 180 0 1 {name="tcleval([sizes_instances scamp_add devices MB1])"
 L="tcleval([sizes_get scamp_add devices MB1 l_um])"
 W="tcleval([sizes_width scamp_add MB1])"
 nf="tcleval([sizes_get scamp_add devices MB1 nf])"
@@ -316,7 +372,21 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 60 0 0 {name="tcleval([sizes_instances scamp_add devices MB2])"
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1630 220 0 0 {name="tcleval([sizes_instances scamp_add devices MBR])"
+L="tcleval([sizes_get scamp_add devices MBR l_um])"
+W="tcleval([sizes_width scamp_add MBR])"
+nf="tcleval([sizes_get scamp_add devices MBR nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1780 180 0 0 {name="tcleval([sizes_instances scamp_add devices MB2])"
 L="tcleval([sizes_get scamp_add devices MB2 l_um])"
 W="tcleval([sizes_width scamp_add MB2])"
 nf="tcleval([sizes_get scamp_add devices MB2 nf])"
@@ -330,51 +400,131 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1240 60 1380 60 {lab=VBN}
-N 1380 60 1460 60 {lab=VBN}
-N 1380 60 1380 40 {lab=VBN}
-C {lab_pin.sym} 1380 40 3 0 {name=l33 sig_type=std_logic lab=VBN}
-N 1200 60 1170 60 {lab=VSS}
-C {lab_pin.sym} 1170 60 0 0 {name=l34 sig_type=std_logic lab=VSS}
-N 1500 60 1530 60 {lab=VSS}
-C {lab_pin.sym} 1530 60 0 1 {name=l35 sig_type=std_logic lab=VSS}
-N 1200 -330 1200 -350 {lab=VDD}
-N 1200 -270 1200 -240 {lab=FTL}
-N 1200 -240 1200 -210 {lab=FTL}
-N 1200 -150 1200 -120 {lab=MIR}
-N 1200 -120 1200 -90 {lab=MIR}
-N 1200 -30 1200 0 {lab=FBL}
-N 1200 0 1200 30 {lab=FBL}
-N 1200 90 1200 110 {lab=VSS}
-N 1200 -240 1160 -240 {lab=FTL}
-C {lab_pin.sym} 1160 -240 0 0 {name=l36 sig_type=std_logic lab=FTL}
-N 1200 0 1160 0 {lab=FBL}
-C {lab_pin.sym} 1160 0 0 0 {name=l37 sig_type=std_logic lab=FBL}
-N 1500 -330 1500 -350 {lab=VDD}
-N 1500 -270 1500 -240 {lab=FTR}
-N 1500 -240 1500 -210 {lab=FTR}
-N 1500 -150 1500 -120 {lab=OUT1}
-N 1500 -120 1500 -90 {lab=OUT1}
-N 1500 -30 1500 0 {lab=FBR}
-N 1500 0 1500 30 {lab=FBR}
-N 1500 90 1500 110 {lab=VSS}
-N 1500 -240 1540 -240 {lab=FTR}
-C {lab_pin.sym} 1540 -240 0 1 {name=l38 sig_type=std_logic lab=FTR}
-N 1500 0 1540 0 {lab=FBR}
-C {lab_pin.sym} 1540 0 0 1 {name=l39 sig_type=std_logic lab=FBR}
-N 1200 -350 1500 -350 {lab=VDD}
-N 1150 -350 1200 -350 {lab=VDD}
-C {lab_pin.sym} 1150 -350 0 0 {name=l40 sig_type=std_logic lab=VDD}
-N 1200 110 1500 110 {lab=VSS}
-N 1150 110 1200 110 {lab=VSS}
-C {lab_pin.sym} 1150 110 0 0 {name=l41 sig_type=std_logic lab=VSS}
-N 1200 -120 1300 -120 {lab=MIR}
-N 1300 -120 1300 -300 {lab=MIR}
-C {lab_wire.sym} 1270 -120 0 0 {name=l42 lab=MIR}
-N 1500 -120 1760 -120 {lab=OUT1}
-C {lab_wire.sym} 1620 -120 0 0 {name=l43 lab=OUT1}
-T {second stage, MRZ and CC in series from OUT1 to V0} 1740 -460 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -240 0 0 {name="tcleval([sizes_instances scamp_add devices M2])"
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1500 300 2 1 {name="tcleval([sizes_instances scamp_add resistors RB1])"
+L="tcleval([sizes_get scamp_add resistors RB1 l_um])"
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1650 300 2 0 {name="tcleval([sizes_instances scamp_add resistors RBR])"
+L="tcleval([sizes_get scamp_add resistors RBR l_um])"
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 300 2 0 {name="tcleval([sizes_instances scamp_add resistors RB2])"
+L="tcleval([sizes_get scamp_add resistors RB2 l_um])"
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1
+}
+N 1500 180 1470 180 {lab=VSS}
+C {lab_pin.sym} 1470 180 0 0 {name=l41 sig_type=std_logic lab=VSS}
+N 1500 210 1500 270 {lab=SBL}
+C {lab_wire.sym} 1500 240 1 0 {name=l42 lab=SBL}
+N 1480 300 1460 300 {lab=VSS}
+C {lab_pin.sym} 1460 300 0 0 {name=l43 sig_type=std_logic lab=VSS}
+N 1500 330 1500 360 {lab=VSS}
+N 1800 180 1830 180 {lab=VSS}
+C {lab_pin.sym} 1830 180 0 1 {name=l44 sig_type=std_logic lab=VSS}
+N 1800 210 1800 270 {lab=SBR}
+C {lab_wire.sym} 1800 240 1 0 {name=l45 lab=SBR}
+N 1820 300 1840 300 {lab=VSS}
+C {lab_pin.sym} 1840 300 0 1 {name=l46 sig_type=std_logic lab=VSS}
+N 1800 330 1800 360 {lab=VSS}
+N 1540 180 1590 180 {lab=VBF}
+N 1590 180 1650 180 {lab=VBF}
+N 1650 180 1710 180 {lab=VBF}
+N 1710 180 1760 180 {lab=VBF}
+N 1590 180 1590 220 {lab=VBF}
+N 1590 220 1610 220 {lab=VBF}
+N 1650 180 1650 190 {lab=VBF}
+N 1710 180 1710 160 {lab=VBF}
+C {lab_pin.sym} 1710 160 3 0 {name=l47 sig_type=std_logic lab=VBF}
+N 1650 220 1680 220 {lab=VSS}
+C {lab_pin.sym} 1680 220 0 1 {name=l48 sig_type=std_logic lab=VSS}
+N 1650 250 1650 270 {lab=SBF}
+C {lab_wire.sym} 1650 260 1 0 {name=l49 lab=SBF}
+N 1670 300 1690 300 {lab=VSS}
+C {lab_pin.sym} 1690 300 0 1 {name=l50 sig_type=std_logic lab=VSS}
+N 1650 330 1650 360 {lab=VSS}
+N 1450 360 1500 360 {lab=VSS}
+N 1500 360 1650 360 {lab=VSS}
+N 1650 360 1800 360 {lab=VSS}
+C {lab_pin.sym} 1450 360 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1230 -100 0 0 {name="tcleval([sizes_instances scamp_add devices MCP])"
+L="tcleval([sizes_get scamp_add devices MCP l_um])"
+W="tcleval([sizes_width scamp_add MCP])"
+nf="tcleval([sizes_get scamp_add devices MCP nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1250 -190 2 1 {name="tcleval([sizes_instances scamp_add resistors RCP])"
+L="tcleval([sizes_get scamp_add resistors RCP l_um])"
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1
+}
+N 1250 -220 1250 -240 {lab=VDD}
+C {lab_pin.sym} 1250 -240 3 0 {name=l52 sig_type=std_logic lab=VDD}
+N 1230 -190 1210 -190 {lab=VSS}
+C {lab_pin.sym} 1210 -190 0 0 {name=l53 sig_type=std_logic lab=VSS}
+N 1250 -160 1250 -145 {lab=SCP}
+N 1250 -145 1250 -130 {lab=SCP}
+N 1250 -100 1280 -100 {lab=VDD}
+C {lab_wire.sym} 1280 -100 0 0 {name=l54a lab=VDD}
+C {lab_wire.sym} 1250 -150 1 0 {name=l54 lab=SCP}
+N 1250 -70 1250 -50 {lab=VCP}
+N 1210 -100 1190 -100 {lab=VCP}
+N 1190 -100 1190 -50 {lab=VCP}
+N 1190 -50 1250 -50 {lab=VCP}
+N 1250 -50 1280 -50 {lab=VCP}
+C {lab_pin.sym} 1280 -50 0 1 {name=l55 sig_type=std_logic lab=VCP}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1230 40 0 0 {name="tcleval([sizes_instances scamp_add devices MCD])"
+L="tcleval([sizes_get scamp_add devices MCD l_um])"
+W="tcleval([sizes_width scamp_add MCD])"
+nf="tcleval([sizes_get scamp_add devices MCD nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1250 130 2 1 {name="tcleval([sizes_instances scamp_add resistors RCN])"
+L="tcleval([sizes_get scamp_add resistors RCN l_um])"
+model=res_xhigh_po_1p41
+spiceprefix=X
+mult=1
+}
+N 1250 10 1250 -10 {lab=VCN}
+N 1210 40 1190 40 {lab=VCN}
+N 1190 40 1190 -10 {lab=VCN}
+N 1190 -10 1250 -10 {lab=VCN}
+N 1250 -10 1280 -10 {lab=VCN}
+C {lab_pin.sym} 1280 -10 0 1 {name=l56 sig_type=std_logic lab=VCN}
+N 1250 40 1280 40 {lab=VSS}
+C {lab_pin.sym} 1280 40 0 1 {name=l57 sig_type=std_logic lab=VSS}
+N 1250 70 1250 100 {lab=SCN}
+C {lab_wire.sym} 1250 85 1 0 {name=l58 lab=SCN}
+N 1230 130 1210 130 {lab=VSS}
+C {lab_pin.sym} 1210 130 0 0 {name=l59 sig_type=std_logic lab=VSS}
+N 1250 160 1250 180 {lab=VSS}
+C {lab_pin.sym} 1250 180 1 0 {name=l60 sig_type=std_logic lab=VSS}
+N 1800 -30 2110 -30 {lab=OUT1}
+C {lab_wire.sym} 1960 -30 0 0 {name=l61 lab=OUT1}
+T {second stage, MRZ and CC in series from OUT1 to V0} 2090 -460 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2250 -150 0 0 {name="tcleval([sizes_instances scamp_add devices M2])"
 L="tcleval([sizes_get scamp_add devices M2 l_um])"
 W="tcleval([sizes_width scamp_add M2])"
 nf="tcleval([sizes_get scamp_add devices M2 nf])"
@@ -388,7 +538,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -60 0 0 {name="tcleval([sizes_instances scamp_add devices ML])"
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2250 30 0 0 {name="tcleval([sizes_instances scamp_add devices ML])"
 L="tcleval([sizes_get scamp_add devices ML l_um])"
 W="tcleval([sizes_width scamp_add ML])"
 nf="tcleval([sizes_get scamp_add devices ML nf])"
@@ -402,19 +552,19 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-N 1920 -270 1920 -300 {lab=VDD}
-C {lab_pin.sym} 1920 -300 3 0 {name=l44 sig_type=std_logic lab=VDD}
-N 1920 -240 1950 -240 {lab=VDD}
-C {lab_pin.sym} 1950 -240 0 1 {name=l45 sig_type=std_logic lab=VDD}
-N 1920 -30 1920 0 {lab=VSS}
-C {lab_pin.sym} 1920 0 1 0 {name=l46 sig_type=std_logic lab=VSS}
-N 1920 -60 1950 -60 {lab=VSS}
-C {lab_pin.sym} 1950 -60 0 1 {name=l47 sig_type=std_logic lab=VSS}
-N 1880 -60 1850 -60 {lab=VBN}
-C {lab_pin.sym} 1850 -60 0 0 {name=l48 sig_type=std_logic lab=VBN}
-N 1760 -120 1760 -240 {lab=OUT1}
-N 1760 -240 1880 -240 {lab=OUT1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1740 -60 0 0 {name="tcleval([sizes_instances scamp_add devices MRZ])"
+N 2270 -180 2270 -210 {lab=VDD}
+C {lab_pin.sym} 2270 -210 3 0 {name=l62 sig_type=std_logic lab=VDD}
+N 2270 -150 2300 -150 {lab=VDD}
+C {lab_pin.sym} 2300 -150 0 1 {name=l63 sig_type=std_logic lab=VDD}
+N 2270 60 2270 90 {lab=VSS}
+C {lab_pin.sym} 2270 90 1 0 {name=l64 sig_type=std_logic lab=VSS}
+N 2270 30 2300 30 {lab=VSS}
+C {lab_pin.sym} 2300 30 0 1 {name=l65 sig_type=std_logic lab=VSS}
+N 2230 30 2200 30 {lab=VBN}
+C {lab_pin.sym} 2200 30 0 0 {name=l66 sig_type=std_logic lab=VBN}
+N 2110 -30 2110 -150 {lab=OUT1}
+N 2110 -150 2230 -150 {lab=OUT1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2090 30 0 0 {name="tcleval([sizes_instances scamp_add devices MRZ])"
 L="tcleval([sizes_get scamp_add devices MRZ l_um])"
 W="tcleval([sizes_width scamp_add MRZ])"
 nf="tcleval([sizes_get scamp_add devices MRZ nf])"
@@ -428,24 +578,151 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1760 -120 1760 -90 {lab=OUT1}
-N 1760 -60 1790 -60 {lab=OUT1}
-C {lab_pin.sym} 1790 -60 0 1 {name=l51 sig_type=std_logic lab=OUT1}
-N 1720 -60 1700 -60 {lab=VSS}
-C {lab_pin.sym} 1700 -60 0 0 {name=l94 sig_type=std_logic lab=VSS}
-N 1760 -30 1760 30 {lab=CT}
-C {lab_wire.sym} 1760 0 0 0 {name=l52 lab=CT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 60 0 0 {name="tcleval([sizes_instances scamp_add capacitors CC])"
+N 2110 -30 2110 0 {lab=OUT1}
+N 2110 30 2140 30 {lab=OUT1}
+C {lab_pin.sym} 2140 30 0 1 {name=l67 sig_type=std_logic lab=OUT1}
+N 2070 30 2050 30 {lab=VSS}
+C {lab_pin.sym} 2050 30 0 0 {name=l68 sig_type=std_logic lab=VSS}
+N 2110 60 2110 120 {lab=CT}
+C {lab_wire.sym} 2110 90 0 0 {name=l69 lab=CT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2110 150 0 0 {name="tcleval([sizes_instances scamp_add capacitors CC])"
 W="tcleval([sizes_get scamp_add capacitors CC w_um])"
 L="tcleval([sizes_get scamp_add capacitors CC l_um])"
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-N 1920 -210 1920 -150 {lab=V0}
-N 1920 -150 1920 -90 {lab=V0}
-N 1920 -150 2040 -150 {lab=V0}
-C {lab_pin.sym} 2040 -150 0 1 {name=l49 sig_type=std_logic lab=V0}
-N 1760 90 1760 120 {lab=V0}
-N 1760 120 1840 120 {lab=V0}
-C {lab_pin.sym} 1840 120 0 1 {name=l50 sig_type=std_logic lab=V0}
+N 2270 -120 2270 -60 {lab=V0}
+N 2270 -60 2270 0 {lab=V0}
+N 2270 -60 2390 -60 {lab=V0}
+C {lab_pin.sym} 2390 -60 0 1 {name=l70 sig_type=std_logic lab=V0}
+N 2110 180 2110 210 {lab=V0}
+N 2110 210 2190 210 {lab=V0}
+C {lab_pin.sym} 2190 210 0 1 {name=l71 sig_type=std_logic lab=V0}
+T {junction clamps: each node between a resistor and a source device gets the drain of an off device to the far rail} 1200 470 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 580 0 0 {name="tcleval([sizes_instances scamp_add devices MQB1])"
+L="tcleval([sizes_get scamp_add devices MQB1 l_um])"
+W="tcleval([sizes_width scamp_add MQB1])"
+nf="tcleval([sizes_get scamp_add devices MQB1 nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 610 0 1 {name=l900 sig_type=std_logic lab=SBL}
+C {lab_pin.sym} 1240 580 0 0 {name=l901 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 550 0 1 {name=l902 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 580 0 1 {name=l903 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1450 580 0 0 {name="tcleval([sizes_instances scamp_add devices MQB2])"
+L="tcleval([sizes_get scamp_add devices MQB2 l_um])"
+W="tcleval([sizes_width scamp_add MQB2])"
+nf="tcleval([sizes_get scamp_add devices MQB2 nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 610 0 1 {name=l904 sig_type=std_logic lab=SBR}
+C {lab_pin.sym} 1430 580 0 0 {name=l905 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1470 550 0 1 {name=l906 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1470 580 0 1 {name=l907 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 580 0 0 {name="tcleval([sizes_instances scamp_add devices MQBR])"
+L="tcleval([sizes_get scamp_add devices MQBR l_um])"
+W="tcleval([sizes_width scamp_add MQBR])"
+nf="tcleval([sizes_get scamp_add devices MQBR nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 610 0 1 {name=l908 sig_type=std_logic lab=SBF}
+C {lab_pin.sym} 1620 580 0 0 {name=l909 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1660 550 0 1 {name=l910 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1660 580 0 1 {name=l911 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1830 580 0 0 {name="tcleval([sizes_instances scamp_add devices MQCN])"
+L="tcleval([sizes_get scamp_add devices MQCN l_um])"
+W="tcleval([sizes_width scamp_add MQCN])"
+nf="tcleval([sizes_get scamp_add devices MQCN nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1850 610 0 1 {name=l912 sig_type=std_logic lab=SCN}
+C {lab_pin.sym} 1810 580 0 0 {name=l913 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1850 550 0 1 {name=l914 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1850 580 0 1 {name=l915 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 580 0 0 {name="tcleval([sizes_instances scamp_add devices MQT1])"
+L="tcleval([sizes_get scamp_add devices MQT1 l_um])"
+W="tcleval([sizes_width scamp_add MQT1])"
+nf="tcleval([sizes_get scamp_add devices MQT1 nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 550 0 1 {name=l916 sig_type=std_logic lab=STL}
+C {lab_pin.sym} 2000 580 0 0 {name=l917 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2040 610 0 1 {name=l918 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2040 580 0 1 {name=l919 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2210 580 0 0 {name="tcleval([sizes_instances scamp_add devices MQT2])"
+L="tcleval([sizes_get scamp_add devices MQT2 l_um])"
+W="tcleval([sizes_width scamp_add MQT2])"
+nf="tcleval([sizes_get scamp_add devices MQT2 nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2230 550 0 1 {name=l920 sig_type=std_logic lab=STR}
+C {lab_pin.sym} 2190 580 0 0 {name=l921 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2230 610 0 1 {name=l922 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2230 580 0 1 {name=l923 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 580 0 0 {name="tcleval([sizes_instances scamp_add devices MQCP])"
+L="tcleval([sizes_get scamp_add devices MQCP l_um])"
+W="tcleval([sizes_width scamp_add MQCP])"
+nf="tcleval([sizes_get scamp_add devices MQCP nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 550 0 1 {name=l924 sig_type=std_logic lab=SCP}
+C {lab_pin.sym} 2380 580 0 0 {name=l925 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 610 0 1 {name=l926 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 580 0 1 {name=l927 sig_type=std_logic lab=VSS}

@@ -21,6 +21,7 @@ C {opin.sym} -380 320 0 0 {name=p9 lab=VCN_MAIN sim_pinnumber=9}
 C {opin.sym} -380 360 0 0 {name=p10 lab=VCP_MAIN sim_pinnumber=10}
 C {opin.sym} -380 400 0 0 {name=p11 lab=VBN_OUT sim_pinnumber=11}
 C {opin.sym} -380 440 0 0 {name=p12 lab=VBP_OUT sim_pinnumber=12}
+C {opin.sym} -380 480 0 0 {name=p13 lab=VBF_ADD sim_pinnumber=13}
 T {reference core} 0 -70 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 100 0 1 {name=MP2
 L="tcleval([sizes_get scamp_bias devices MP2 l_um])"
@@ -275,7 +276,7 @@ N 920 100 960 100 {lab=VDD}
 C {lab_pin.sym} 960 100 0 1 {name=l30 sig_type=std_logic lab=VDD}
 N 920 130 920 160 {lab=NA}
 C {lab_pin.sym} 920 160 1 0 {name=l31 sig_type=std_logic lab=NA}
-T {add branch, cascode bias on the right} 1100 -20 0 0 0.4 0.4 {}
+T {add branch, current outputs on the right} 1100 -20 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 100 0 0 {name=MPN_add
 L="tcleval([sizes_get scamp_bias devices MPN_add l_um])"
 W="tcleval([sizes_width scamp_bias MPN_add])"
@@ -379,20 +380,6 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1740 200 0 1 {name=MNC_add
-L="tcleval([sizes_get scamp_bias devices MNC_add l_um])"
-W="tcleval([sizes_width scamp_bias MNC_add])"
-nf="tcleval([sizes_get scamp_bias devices MNC_add nf])"
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 200 0 0 {name=MNQ_add
 L="tcleval([sizes_get scamp_bias devices MNQ_add l_um])"
 W="tcleval([sizes_width scamp_bias MNQ_add])"
@@ -407,10 +394,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1960 100 0 0 {name=MPQ_add
-L="tcleval([sizes_get scamp_bias devices MPQ_add l_um])"
-W="tcleval([sizes_width scamp_bias MPQ_add])"
-nf="tcleval([sizes_get scamp_bias devices MPQ_add nf])"
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 100 0 0 {name=MPF_add
+L="tcleval([sizes_get scamp_bias devices MPF_add l_um])"
+W="tcleval([sizes_width scamp_bias MPF_add])"
+nf="tcleval([sizes_get scamp_bias devices MPF_add nf])"
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -422,39 +409,30 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 N 1680 50 1720 50 {lab=VDD}
-N 1720 50 1980 50 {lab=VDD}
+N 1720 50 2220 50 {lab=VDD}
 N 1720 50 1720 70 {lab=VDD}
-N 1980 50 1980 70 {lab=VDD}
+N 2220 50 2220 70 {lab=VDD}
 C {lab_pin.sym} 1680 50 0 0 {name=l41 sig_type=std_logic lab=VDD}
 N 1680 100 1640 100 {lab=PD}
 C {lab_pin.sym} 1640 100 0 0 {name=l42 sig_type=std_logic lab=PD}
 N 1720 100 1760 100 {lab=VDD}
 C {lab_pin.sym} 1760 100 0 1 {name=l43 sig_type=std_logic lab=VDD}
-N 1980 100 2020 100 {lab=VDD}
-C {lab_pin.sym} 2020 100 0 1 {name=l44 sig_type=std_logic lab=VDD}
-N 1720 130 1720 150 {lab=VCN_ADD}
-N 1720 150 1720 170 {lab=VCN_ADD}
-N 1720 150 1820 150 {lab=VCN_ADD}
-N 1820 150 1820 200 {lab=VCN_ADD}
-N 1760 200 1820 200 {lab=VCN_ADD}
-C {lab_wire.sym} 1780 150 0 0 {name=l45 lab=VCN_ADD}
+N 1720 130 1720 170 {lab=VCN_ADD}
+C {lab_pin.sym} 1720 170 1 0 {name=l45 sig_type=std_logic lab=VCN_ADD}
 N 1940 200 1900 200 {lab=VBN_ADD}
 C {lab_pin.sym} 1900 200 0 0 {name=l46 sig_type=std_logic lab=VBN_ADD}
-N 1980 130 1980 150 {lab=VCP_ADD}
-N 1980 150 1980 170 {lab=VCP_ADD}
-N 1980 150 1920 150 {lab=VCP_ADD}
-N 1920 150 1920 100 {lab=VCP_ADD}
-N 1920 100 1940 100 {lab=VCP_ADD}
-C {lab_wire.sym} 1950 150 0 0 {name=l47 lab=VCP_ADD}
-N 1720 200 1680 200 {lab=VSS}
-C {lab_pin.sym} 1680 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
+N 1980 170 1980 130 {lab=VCP_ADD}
+C {lab_pin.sym} 1980 130 3 0 {name=l47 sig_type=std_logic lab=VCP_ADD}
 N 1980 200 2020 200 {lab=VSS}
 C {lab_pin.sym} 2020 200 0 1 {name=l49 sig_type=std_logic lab=VSS}
-N 1720 230 1720 260 {lab=VSS}
 N 1980 230 1980 260 {lab=VSS}
-N 1680 260 1720 260 {lab=VSS}
-N 1720 260 1980 260 {lab=VSS}
-C {lab_pin.sym} 1680 260 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 260 1 0 {name=l50 sig_type=std_logic lab=VSS}
+N 2180 100 2140 100 {lab=PD}
+C {lab_pin.sym} 2140 100 0 0 {name=l80 sig_type=std_logic lab=PD}
+N 2220 100 2260 100 {lab=VDD}
+C {lab_pin.sym} 2260 100 0 1 {name=l44 sig_type=std_logic lab=VDD}
+N 2220 130 2220 170 {lab=VBF_ADD}
+C {lab_pin.sym} 2220 170 1 0 {name=l81 sig_type=std_logic lab=VBF_ADD}
 T {main branch, cascode bias on the right} 1100 310 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 430 0 0 {name=MPN_main
 L="tcleval([sizes_get scamp_bias devices MPN_main l_um])"

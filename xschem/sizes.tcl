@@ -32,10 +32,10 @@ proc sizes_width {cell device} {
 }
 
 # Instance names of an entry of design/CELL.sizes.json that carries a count
-# (GROUP is devices or capacitors), for the name attribute: NAME when the
-# count is 1, else the list NAME_1,...,NAME_count, which xschem netlists as
-# one card per unit. A count that is no whole number of at least 1 is a Tcl
-# error, and check_devices.py then finds the units absent.
+# (GROUP is devices, resistors or capacitors), for the name attribute: NAME
+# when the count is 1, else the list NAME_1,...,NAME_count, which xschem
+# netlists as one card per unit. A count that is no whole number of at least
+# 1 is a Tcl error, and check_devices.py then finds the units absent.
 proc sizes_instances {cell group entry} {
   set count [sizes_get $cell $group $entry count]
   if {![string is integer -strict $count] || $count < 1} {

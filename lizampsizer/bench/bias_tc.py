@@ -24,9 +24,9 @@ SCALED_NETLIST = "cells_tc.spice"
 
 OP_FIGURES = (
     "i_ref_ua", "bias_ua", "add_n_ua", "add_p_ua", "main_n_ua", "main_p_ua", "out_n_ua", "out_p_ua", "total_ua",
-    "add_n_swing_pct", "add_vcn_margin_v", "add_vcp_margin_v", "main_vcn_margin_v", "main_vcp_margin_v",
-    "vbn_add_v", "vbp_add_v", "vcn_add_v", "vcp_add_v", "vbn_main_v", "vbp_main_v", "vcn_main_v", "vcp_main_v",
-    "vbn_out_v", "vbp_out_v",
+    "add_n_swing_pct", "add_vcn_ua", "add_vcp_ua", "add_vbf_ua", "add_vcn_swing_pct", "add_vcp_swing_pct",
+    "add_vbf_swing_pct", "main_vcn_margin_v", "main_vcp_margin_v",
+    "vbn_add_v", "vbp_add_v", "vbn_main_v", "vbp_main_v", "vcn_main_v", "vcp_main_v", "vbn_out_v", "vbp_out_v",
 )
 TC_FIGURES = ("tc_factor", "unit_l_um")
 

@@ -28,7 +28,7 @@ ZERO_WINDOW = 3.0
 AC_START_HZ = 1e-3
 AC_STOP_HZ = 1e9
 AC_POINTS_PER_DECADE = 50
-BIAS_NETS = ("vbn", "vbp", "vcn", "vcp")
+BIAS_NETS = ("vbn", "vbp", "vcn", "vcp", "vbf")
 
 # rational fit of H around the crossing
 FIT_ORDERS = ((1, 1), (1, 2), (2, 2), (2, 3), (3, 3), (3, 4))
@@ -361,12 +361,12 @@ def comparison_lines(c: Comparison, unit: str = "") -> list[str]:
 
 FIG1 = """Vdd vdd 0 {{vdd}}
 Vref ref 0 {{vdd/2}}
-xadd vdd 0 inp inn v0 ref vbn vbp vcn vcp scamp_add
+xadd vdd 0 inp inn v0 ref vbn vbp vcn vcp vbf scamp_add
 Vinp inp 0 dc {{vdd/2}} ac 1
 R1 inp x {r1:.10g}
 R2 x v0 {r2:.10g}
 """
-BIAS = "xbias vdd 0 vbn vbp vcn vcp vbn_main vbp_main vcn_main vcp_main vbn_out vbp_out scamp_bias\n"
+BIAS = "xbias vdd 0 vbn vbp vcn vcp vbn_main vbp_main vcn_main vcp_main vbn_out vbp_out vbf scamp_bias\n"
 SERVO_FIGURES = ("v0_servo", "inn_servo", *(f"{net}_servo" for net in BIAS_NETS))
 
 

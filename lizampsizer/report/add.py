@@ -28,17 +28,17 @@ RUNS = Path("build/add_report")
 NETLIST = Path("build/netlist/scamp_add.spice")
 BIAS_NETLIST = Path("build/netlist/scamp_bias.spice")
 CELL = "scamp_add"
-PORTS = ["VDD", "VSS", "INP", "INN", "V0", "REF", "VBN", "VBP", "VCN", "VCP"]
+PORTS = ["VDD", "VSS", "INP", "INN", "V0", "REF", "VBN", "VBP", "VCN", "VCP", "VBF"]
 BIAS_CELL = "scamp_bias"
 BIAS_PORTS = ["VDD", "VSS", "VBN_ADD", "VBP_ADD", "VCN_ADD", "VCP_ADD", "VBN_MAIN", "VBP_MAIN", "VCN_MAIN",
-              "VCP_MAIN", "VBN_OUT", "VBP_OUT"]
+              "VCP_MAIN", "VBN_OUT", "VBP_OUT", "VBF_ADD"]
 COMMAND = "make add-report"
 CROSSINGS_COMMAND = "make add-crossings"
 CM_FIGURES = ("centre_v", "centre_ref_mv", "gm_spread_pct", "gm_least_us", "gm_least_at_v", "gm_greatest_us",
               "gm_greatest_at_v", "follow_ref_mv", "follow_max_mv")
 OL_FIGURES = ("dc_gain_db", "gbw_hz", "pm_gbw_deg", "unity_crossings", "unity_last_hz", "pm_deg", "gain_margin_db",
               "p2_hz", "p2_gbw")
-OP_FIGURES = ("gm_n_op", "gm_p_op", "v0_op")
+OP_FIGURES = ("gm_n_op", "gm_p_op", "v0_op", "sink_margin_v", "top_margin_v", "vcn_op", "vcp_op", "vbf_op")
 BENCH_FIGURES = {"add_cm": CM_FIGURES, "add_ol": OL_FIGURES + OP_FIGURES}
 # analyses of a run: add_cm one dc sweep, add_ol an op and an ac
 ANALYSES = {"add_cm": 1, "add_ol": 2}
@@ -191,6 +191,9 @@ def misses(rows: list[Corner]) -> list[str]:
                          f" {r.ol['gain_margin_db']:.1f} dB.")
         if not r.ol["p2_gbw"] >= P2_RATIO_MIN:
             found.append(f"Second pole at {r.name}: {r.ol['p2_gbw']:.2f} GBW, under {P2_RATIO_MIN:g} GBW.")
+        for source, key in (("sink", "sink_margin_v"), ("top mirror", "top_margin_v")):
+            if not r.ol[key] >= 0:
+                found.append(f"Fold {source} device at {r.name}: its drain {-1e3 * r.ol[key]:.0f} mV under Vdsat.")
     return found
 
 
@@ -202,6 +205,16 @@ def _cm_table(rows: list[Corner]) -> list[str]:
         lines.append(f"| {r.name} | {c['centre_v']:.3f} | {c['centre_ref_mv']:+.1f} | {c['gm_spread_pct']:.2f} |"
                      f" {c['gm_least_us']:.3f} | {c['gm_least_at_v']:.2f} | {c['gm_greatest_us']:.3f} |"
                      f" {c['gm_greatest_at_v']:.2f} | {c['follow_ref_mv']:+.3f} | {c['follow_max_mv']:+.3f} |")
+    return lines
+
+
+def _fold_table(rows: list[Corner]) -> list[str]:
+    lines = ["| corner | VCN (V) | VCP (V) | VBF (V) | sink VDS - Vdsat (V) | top mirror VSD - Vdsat (V) |",
+             "|---" * 6 + "|"]
+    for r in rows:
+        o = r.ol
+        lines.append(f"| {r.name} | {o['vcn_op']:.3f} | {o['vcp_op']:.3f} | {o['vbf_op']:.3f} |"
+                     f" {o['sink_margin_v']:.3f} | {o['top_margin_v']:.3f} |")
     return lines
 
 
@@ -285,6 +298,14 @@ def render(corners: list[dict], rows: list[Corner], crossings: list[dict], cross
         f"![Bode plot of add_ol at tt]({BODE.name})",
         "",
         f"The Bode plot is drawn from the tt run of add_ol by `{COMMAND}` (lizampsizer/report/add.py).",
+        "",
+        "### Fold sources",
+        "",
+        "The op of add_ol also gives the fold's bias lines inside scamp_add (VCN, VCP and VBF, set by the"
+        " currents of scamp_bias into MCD, MCP and MBR and their resistors) and how far each fold source"
+        " device's drain stands above its Vdsat, the lesser of its two sides. A drain under Vdsat is a miss.",
+        "",
+        *_fold_table(every),
         "",
         "### Corners",
         "",

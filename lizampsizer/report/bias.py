@@ -18,6 +18,7 @@ CONFIG = Path("signoff/scamp.toml")
 CROSSINGS_CONFIG = Path("signoff/scamp_crossings.toml")
 LIMITS = Path("signoff/scamp.limits.toml")
 SIZES = REPO / "design" / "scamp_bias.sizes.json"
+ADD_SIZES = REPO / "design" / "scamp_add.sizes.json"
 OP_DECK = REPO / "benches" / "bias_op.sp"
 START_DECK = REPO / "benches" / "bias_start.sp"
 REPORT = REPO / "doc" / "scamp_bias.md"
@@ -30,7 +31,8 @@ CROSSINGS_COMMAND = "make bias-crossings"
 BENCHES = ("bias_op", "bias_tc", "bias_start")
 COMMAND_BENCHES = ("bias_tc",)
 BRANCHES = ("add", "main", "out")
-CASCODED = ("add", "main")
+CASCODED = ("main",)
+ADD_OUTPUTS = ("vcn", "vcp", "vbf")
 RAMPS = ("10us", "1ms")
 START_FIGURES = ("i_ref_op_ua", *(f"i_ref_{r}_{k}" for r in RAMPS for k in ("low_ua", "high_ua", "ua")))
 BENCH_FIGURES = {"bias_op": OP_FIGURES, "bias_tc": TC_FIGURES + OP_FIGURES, "bias_start": START_FIGURES}
@@ -40,6 +42,7 @@ ANALYSES = {"bias_op": 1, "bias_start": 3}
 START_TOLERANCE = 0.1
 PREDICTION_TOLERANCE = 0.1
 SWING_V = 0.15
+LOAD_TOLERANCE_V = 0.05
 
 
 class BiasError(RuntimeError):
@@ -118,6 +121,33 @@ def check_decks(op_text: str, start_text: str, sizes: dict) -> None:
         got = spice.numbers_of(lets, [name], f"{START_DECK.name} let")[name]
         if abs(got - value) > 1e-9:
             raise BiasError(f"{START_DECK.name}: let {name} = {got:g}, want {value:g}")
+
+
+def add_loads(add_sizes: dict) -> dict[str, float]:
+    """The voltages of the add outputs' loads that scamp_add's sizes file predicts at tt, VCP as a drop below VDD,
+    by the .param names of bias_op."""
+    try:
+        tt = add_sizes["predicted"]["tt"]
+        figs = {k: float(tt[k]) for k in ("vdd_v", "vcn_v", "vbf_v", "vcp_v")}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise BiasError(f"{ADD_SIZES.name}: no usable predicted.tt figure ({type(exc).__name__}: {exc})") from None
+    return {"add_vcn_v": figs["vcn_v"], "add_vbf_v": figs["vbf_v"], "add_vcp_drop_v": figs["vdd_v"] - figs["vcp_v"]}
+
+
+def check_loads(op_text: str, add_sizes: dict, sizes: dict, tolerance: float = LOAD_TOLERANCE_V) -> dict[str, float]:
+    """bias_op's loads of the add outputs within tolerance of scamp_add's prediction at tt, and the unit counts of
+    the outputs the same in both sizes files; the deck's values."""
+    want = add_loads(add_sizes)
+    got = spice.numbers_of(deck_params(op_text), list(want), f"{OP_DECK.name} .param")
+    for name, value in want.items():
+        if not abs(got[name] - value) <= tolerance:
+            raise BiasError(f"{OP_DECK.name}: .param {name} = {got[name]:g} V, {ADD_SIZES.name} gives {value:.4g} V"
+                            f" at tt, more than {1000 * tolerance:g} mV apart")
+    ours = sizes["branches"]["add"]["current_outputs"]
+    theirs = add_sizes.get("choices", {}).get("bias_units")
+    if theirs != ours:
+        raise BiasError(f"{ADD_SIZES.name} takes {theirs} units at choices.bias_units, {SIZES.name} gives {ours}")
+    return got
 
 
 def start_floor_ua(sizes: dict) -> float:
@@ -313,6 +343,7 @@ def misses(rows: list[Corner], sizes: dict) -> list[str]:
 
 # figure of bias_op and bias_tc, figure of the prediction, label
 CURRENTS = (("i_ref_ua", "i_ref_ua", "I_ref"), *((f"{b}_n_ua", f"{b}_ua", b) for b in BRANCHES),
+            *((f"add_{o}_ua", f"add_{o}_ua", f"{o.upper()}_ADD") for o in ADD_OUTPUTS),
             ("bias_ua", "bias_ua", "bias"), ("total_ua", "total_ua", "total"))
 
 
@@ -334,7 +365,7 @@ def _current_rows(r: Corner, figs: dict, run: str, predicted: dict | None, facto
 def _current_table(rows: list[Corner], crossings: list[Corner], sizes: dict, how: str) -> list[str]:
     tc = how == "hand_tc"
     bench = "bias_tc" if tc else "bias_op"
-    head = "| corner | run |" + (" R factor |" if tc else "") + " I_ref | add | main | out | bias | total |"
+    head = "| corner | run |" + (" R factor |" if tc else "") + "".join(f" {label} |" for _, _, label in CURRENTS)
     lines = [head, "|" + "---|" * head.count(" |")]
     for r in rows:
         lines += _current_rows(r, r.tc if tc else r.op, bench, sizes["predicted"][r.name][how], tc)
@@ -361,14 +392,26 @@ def _start_table(rows: list[Corner]) -> list[str]:
     return lines
 
 
-def _margin_table(rows: list[Corner], bench: str) -> list[str]:
-    lines = ["| corner | run | add VCN (V) | add VCP (V) | main VCN (V) | main VCP (V) | add pfet (uA) | main pfet (uA)"
-             " | out pfet (uA) | add nfet over 0.3 V |", "|---|---|---|---|---|---|---|---|---|---|"]
+def _output_table(rows: list[Corner], bench: str, divider: int) -> list[str]:
+    lines = ["| corner | run | " + " | ".join(f"{o.upper()}_ADD (uA) | units | over 0.3 V" for o in ADD_OUTPUTS) + " |",
+             "|---|---|" + "---|---|---|" * len(ADD_OUTPUTS)]
     for r in rows:
         f = r.op if bench == "bias_op" else r.tc
-        lines.append(f"| {r.name} | {bench} | {f['add_vcn_margin_v']:.3f} | {f['add_vcp_margin_v']:.3f} |"
-                     f" {f['main_vcn_margin_v']:.3f} | {f['main_vcp_margin_v']:.3f} | {f['add_p_ua']:.2f} |"
-                     f" {f['main_p_ua']:.2f} | {f['out_p_ua']:.2f} | {f['add_n_swing_pct']:+.2f} % |")
+        unit = f["i_ref_ua"] / divider
+        lines.append(f"| {r.name} | {bench} | " + " | ".join(
+            f"{f[f'add_{o}_ua']:.3f} | {f[f'add_{o}_ua'] / unit:.3f} | {f[f'add_{o}_swing_pct']:+.2f} %"
+            for o in ADD_OUTPUTS) + " |")
+    return lines
+
+
+def _margin_table(rows: list[Corner], bench: str) -> list[str]:
+    lines = ["| corner | run | main VCN (V) | main VCP (V) | add pfet (uA) | main pfet (uA) | out pfet (uA)"
+             " | add nfet over 0.3 V |", "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        f = r.op if bench == "bias_op" else r.tc
+        lines.append(f"| {r.name} | {bench} | {f['main_vcn_margin_v']:.3f} | {f['main_vcp_margin_v']:.3f} |"
+                     f" {f['add_p_ua']:.2f} | {f['main_p_ua']:.2f} | {f['out_p_ua']:.2f} |"
+                     f" {f['add_n_swing_pct']:+.2f} % |")
     return lines
 
 
@@ -404,7 +447,7 @@ def _corner_list(corners: list[dict]) -> list[str]:
 
 
 def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list[dict], crossing_rows: list[Corner],
-           found_misses: list[str], version: str = "ngspice") -> str:
+           found_misses: list[str], loads: dict[str, float], version: str = "ngspice") -> str:
     ref = sizes["reference"]
     res = ref["resistor"]
     hold = sizes["worst_total"]["hold_ua"]
@@ -420,6 +463,14 @@ def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list
                for b in CASCODED for s in ("vcn", "vcp")}
     low_margin = least(margins)
     swing = greatest({r.name: abs(r.op["add_n_swing_pct"]) for r in every})
+    outputs = sizes["branches"]["add"]["current_outputs"]
+    output_counts = ", ".join(f"{o}_ADD {n}" for o, n in outputs.items())
+    benches = [(r.name, bench, f) for r in every for bench, f in (("bias_op", r.op), ("bias_tc", r.tc))]
+    output_swing = greatest({f"{name} {o.upper()}_ADD ({bench})": abs(f[f"add_{o}_swing_pct"])
+                             for name, bench, f in benches for o in ADD_OUTPUTS})
+    output_units = greatest({f"{name} {o.upper()}_ADD ({bench})":
+                             abs(f[f"add_{o}_ua"] / (outputs[o.upper()] * f["i_ref_ua"] / sizes["unit_divider"]) - 1)
+                             for name, bench, f in benches for o in ADD_OUTPUTS})
     errors = {f"{r.name} {fig} ({how.replace('_', ' ')})": abs(prediction_error(sizes["predicted"][r.name][how][p],
                                                                                f[k]))
               for r in rows for how, f in (("simulated", r.op), ("hand_tc", r.tc))
@@ -430,13 +481,15 @@ def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list
         f"Generated by `{COMMAND}` (python3 -m lizampsizer.report.bias, lizampsizer/report/bias.py, with the benches"
         " benches/bias_op.sp, bias_tc and benches/bias_start.sp). Do not edit it, run it again.",
         "",
-        "# scamp_bias over corners: branch currents, start-up and cascode margins",
+        "# scamp_bias over corners: branch currents, current outputs, start-up and cascode margins",
         "",
         f"scamp_bias is a VGS/R reference. The VGS of MN1 across {res['units']} units of {res['device']}"
         f" (l = {res['l_um']:g} um, {res['r_unit_tt_ohm']:.0f} ohm a unit at tt) sets I_ref, about"
         f" {ref['iref_target_ua']:g} uA.",
-        f"Each output leg carries I_ref/{sizes['unit_divider']} into a diode, and each branch of the amplifier copies"
-        f" its count of unit devices ({counts}).",
+        f"Each voltage output is a diode fed with I_ref/{sizes['unit_divider']} (VCN_MAIN with twice that), and each"
+        f" branch of the amplifier copies its count of unit devices ({counts}).",
+        f"The add branch also has current outputs of a count of unit currents ({output_counts}), into diodes that"
+        " scamp_add draws beside its degeneration resistors.",
         f"Every run simulates the schematic netlist {NETLIST} through `signoff sim --schematic`, one {version} run a"
         " bench and corner on one core,",
         "and its .subckt ports are checked against the order that the benches drive.",
@@ -456,8 +509,10 @@ def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list
         "",
         "bias_op drives the count of unit devices of each branch as one nfet (gate VBN) and one pfet (gate VBP),",
         "drains at VDD/2, the pfets from a supply of their own. The current of a branch is that of its nfet replica.",
-        "bias is the supply current of the cell, and I_ref the drain current of MN2, which carries the current of the",
-        "resistor. The total is bias plus the three nfet replicas. bias_tc is the same deck on a copy of the netlist",
+        "VCN_ADD, VCP_ADD and VBF_ADD are the currents of the add outputs into their loads (next section). bias is the",
+        "supply current of the cell plus the current that VCP_ADD sinks, because scamp_add draws that from the supply",
+        "too. I_ref is the drain current of MN2, which carries the current of the resistor. The total is bias plus the",
+        "three nfet replicas. bias_tc is the same deck on a copy of the netlist",
         "whose res_xhigh_po units have their l scaled so that each unit moves by the tc factor of the body (R factor)",
         "at the temperature of the corner, which ngspice does not apply. The predicted rows come from the sizes file,",
         "and each error is predicted against simulated. Currents in uA.",
@@ -481,6 +536,26 @@ def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list
         f"- Greatest error of the prediction: {worst_error[1]:.1%} ({worst_error[0]}).",
         "- The sizes file predicts the five corners only, so the crossings have no predicted rows.",
         "",
+        "## Add current outputs",
+        "",
+        f"bias_op loads VCN_ADD at {loads['add_vcn_v']:g} V, VBF_ADD at {loads['add_vbf_v']:g} V and VCP_ADD at"
+        f" {loads['add_vcp_drop_v']:g} V below VDD with voltage sources.",
+        f"These are the voltages that {ADD_SIZES.relative_to(REPO)} predicts at tt, and the report fails when a load"
+        f" stands more than {1000 * LOAD_TOLERANCE_V:g} mV from them",
+        "or when the two sizes files give an output different counts of units. Two more copies of the cell, on a"
+        f" supply of their own, hold the three outputs {SWING_V:g} V below",
+        "and above the loads. Each output is given in uA, as a count of units (its current over I_ref/"
+        f"{sizes['unit_divider']}), and by the change of its current",
+        "from the lower to the higher voltage. Runs as above.",
+        "",
+        *_output_table(every, "bias_op", sizes["unit_divider"]),
+        "",
+        f"- Greatest change of an output over 0.3 V: {output_swing[1]:.2f} % ({output_swing[0]}).",
+        f"- Greatest departure of an output from its count of units: {output_units[1]:.1%} ({output_units[0]}).",
+        "- The cascode and sink gates of scamp_add are set by its own diodes (MCD, MCP and MBR), so their margins are"
+        " no longer measured",
+        "  here. They belong to the benches of scamp_add.",
+        "",
         "## Start-up",
         "",
         "bias_start takes I_ref from an op at the full supply, then ramps VDD from 0 V in 10 us and, after reset"
@@ -499,10 +574,11 @@ def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list
         "",
         *_start_table(every),
         "",
-        "## Cascode margins and mirror movement",
+        "## Main cascode margins and mirror movement",
         "",
-        "For add and main, bias_op also holds a unit nfet with gate VBN under a unit nfet cascode with gate VCN,",
-        "drain at VDD/2, and the same in pfet with VBP and VCP. The margin is the drain voltage of the source device",
+        "For main, bias_op also holds a unit nfet with gate VBN_MAIN under a unit nfet cascode with gate VCN_MAIN,",
+        "drain at VDD/2, and the same in pfet with VBP_MAIN and VCP_MAIN. The margin is the drain voltage of the"
+        " source device",
         "(VSD for the pfet) less its Vdsat, in V. The currents of the pfet replicas are in uA. The last column is the",
         f"change of the current of the add nfet replica from its drain at VDD/2 - {SWING_V:g} V to VDD/2 + {SWING_V:g} V."
         " Runs as above.",
@@ -516,7 +592,8 @@ def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list
         "",
         "## Output voltages",
         "",
-        "Each output in V at the five corners, from bias_op (runs as above).",
+        "Each voltage output in V at the five corners, from bias_op (runs as above). The current outputs sit at"
+        " their loads.",
         "",
         *_voltage_table(rows),
         "",
@@ -541,7 +618,10 @@ def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list
         "tests/test_bias_report.py (`python3 -m pytest -q tests/test_bias_report.py`): the reading of each bench's",
         "log and printed line (a settled start-up record passes, a record at 0 A, one just past the 10 % band, a",
         "missing and a garbled figure fail), the l scaling of bias_tc against the kit's model file at -40 and 85 C,",
-        "the decks' replicas against the sizes file, the crossings file, the worst and least picks in both orders,",
+        "the decks' replicas against the sizes file, the add loads against scamp_add's prediction (a load just past"
+        f" {1000 * LOAD_TOLERANCE_V:g} mV,",
+        "a missing and a garbled load and unequal counts of units fail), the crossings file, the worst and least picks"
+        " in both orders,",
         "and bias_op and bias_tc at tt through `signoff sim` with the predicted I_ref within 10 %.",
         "",
     ]
@@ -554,6 +634,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         sizes = json.loads(SIZES.read_text())
         check_decks(OP_DECK.read_text(), START_DECK.read_text(), sizes)
+        loads = check_loads(OP_DECK.read_text(), json.loads(ADD_SIZES.read_text()), sizes)
         floor = start_floor_ua(sizes)
         corners = runs.corners_of(LIMITS)
         crossings = runs.corners_of(CROSSINGS_CONFIG)
@@ -562,7 +643,7 @@ def main(argv: list[str] | None = None) -> int:
         crossing_rows = evaluate(read_crossings(CROSSINGS_CSV, CROSSINGS_CONFIG, crossings), crossings, floor)
         rows = evaluate(run_all(CONFIG, corners, sizes["ports"], args.jobs), corners, floor)
         found = misses(rows + crossing_rows, sizes)
-        text = render(sizes, corners, rows, crossings, crossing_rows, found, spice.ngspice_version())
+        text = render(sizes, corners, rows, crossings, crossing_rows, found, loads, spice.ngspice_version())
     except (BiasError, spice.SpiceError, spice.KitError, OSError, KeyError, ValueError) as exc:
         print(f"bias_report: error: {exc}", file=sys.stderr)
         return 1

@@ -32,7 +32,7 @@ CELL = "scamp_main"
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "REF", "VBN", "VBP", "VCP", "VBNO", "VBPO", "SD", "ISP", "ISN"]
 BIAS_CELL = "scamp_bias"
 BIAS_PORTS = ["VDD", "VSS", "VBN_ADD", "VBP_ADD", "VCN_ADD", "VCP_ADD", "VBN_MAIN", "VBP_MAIN", "VCN_MAIN",
-              "VCP_MAIN", "VBN_OUT", "VBP_OUT"]
+              "VCP_MAIN", "VBN_OUT", "VBP_OUT", "VBF_ADD"]
 COMMAND = "make main-report"
 CROSSINGS_COMMAND = "make main-crossings"
 SIZE_COMMAND = f"lizampsizer size main --out {SIZES}"

@@ -22,7 +22,11 @@ CELL = "scamp_bias"
 KIT = "sky130A"
 # quiescent current of each branch at tt (uA): the AddAmp, the MainAmp's input and summing stages, its output stage
 PLAN_BRANCHES_UA = {"add": 45.0, "main": 80.0, "out": 90.0}
-CASCODED = ("add", "main")
+# branches whose cascode gate voltages the cell makes on its own diodes
+CASCODED = ("main",)
+# Current outputs, in unit currents, into diodes that the branch's cell draws beside its degeneration resistors,
+# so that its cascode and sink gates track them.
+CURRENT_OUTPUTS = {"add": {"VCN": 2, "VCP": 1, "VBF": 1}}
 IQ_HOLD_UA = 360.0
 MIRROR_TOL = 0.05
 MIRROR_SWING_V = 0.3
@@ -138,17 +142,28 @@ def mirror_factors(table: gmid.Table, i_ref: float, mirror: dict) -> tuple[float
     return k_p, k_n
 
 
+def leg_units(branch: str) -> int:
+    """Unit currents of a branch's legs in the cell: the VBN and VBP diodes, the cascode diodes where the cell
+    makes them (the VCN diode at CASCODE_N_CURRENT units), and each current output."""
+    units = 2
+    if branch in CASCODED:
+        units += CASCODE_N_CURRENT + 1
+    return units + sum(CURRENT_OUTPUTS.get(branch, {}).values())
+
+
 def totals(i_ref: float, ratios: dict[str, int], k_p: float = 1.0, k_n: float = 1.0) -> dict[str, float]:
     """Branch and total currents (uA) that follow from a reference current (A).
 
-    Each output leg of the bias carries i_ref / UNIT_DIVIDER times k_p (the VCN leg twice that), and a branch of
-    the amplifier takes its count of units of that, times k_n for a mirror device held at mid-rail.
+    Each unit leg of the bias carries i_ref / UNIT_DIVIDER times k_p, and a branch of the amplifier takes its count
+    of units of that, times k_n for a mirror device held at mid-rail. The supply current of the bias counts every
+    current output, because each is drawn from the supply, through the bias or through the cell it feeds.
     """
     unit = i_ref / UNIT_DIVIDER * k_p
-    legs = sum((3 + CASCODE_N_CURRENT) if b in CASCODED else 2 for b in ratios)
+    legs = sum(leg_units(b) for b in ratios)
     out = {"i_ref_ua": i_ref * 1e6, "unit_ua": unit * 1e6,
            "bias_ua": (2 * i_ref + legs * unit) * 1e6 + START_UP_ALLOWANCE_UA}
     out.update({f"{b}_ua": n * unit * k_n * 1e6 for b, n in ratios.items()})
+    out.update({f"{b}_{o.lower()}_ua": n * unit * 1e6 for b in ratios for o, n in CURRENT_OUTPUTS.get(b, {}).items()})
     out["total_ua"] = out["bias_ua"] + sum(out[f"{b}_ua"] for b in ratios)
     return out
 
@@ -332,6 +347,12 @@ def size(iref_ua: float, branches: dict[str, float], *, kit: str = KIT, jobs: in
             devices[f"MNC_{b}"] = device("nfet", cascode["nfet"]["w_um"], CASCODE_L)
             devices[f"MNQ_{b}"] = device("nfet", n_unit, UNIT_L)
             devices[f"MPQ_{b}"] = device("pfet", cascode["pfet"]["w_um"], CASCODE_L)
+        # current outputs: VCN and VBF from the pfet mirror, VCP from an nfet unit on VBN
+        outputs = CURRENT_OUTPUTS.get(b, {})
+        for name, output in (("MPC", "VCN"), ("MNQ", "VCP"), ("MPF", "VBF")):
+            if output in outputs:
+                kind, w_um, l_um = ("nfet", n_unit, UNIT_L) if name == "MNQ" else ("pfet", mp_finger, MP_L)
+                devices[f"{name}_{b}"] = device(kind, w_um, l_um, outputs[output])
 
     def rounded(prediction: dict) -> dict:
         return {c: {how: {k: round(v, 3) for k, v in p[how].items()} for how in p} for c, p in prediction.items()}
@@ -362,6 +383,7 @@ def size(iref_ua: float, branches: dict[str, float], *, kit: str = KIT, jobs: in
                         "vds_source_tt_v": round(v["vds_source_v"], 4)} for k, v in cascode.items()},
         "mirror_error_over_0p3_v": {k: round(v, 5) for k, v in mirrors.items()},
         "branches": {b: {"plan_ua": branches[b], "units": n, "cascoded": b in CASCODED,
+                         "current_outputs": dict(CURRENT_OUTPUTS.get(b, {})),
                          "tt_ua": round(n * unit_tt * 1e6, 3)} for b, n in ratios.items()},
         "devices": devices,
         "predicted": rounded(vgs_r["prediction"]),
@@ -382,9 +404,12 @@ def size(iref_ua: float, branches: dict[str, float], *, kit: str = KIT, jobs: in
 def ports(ratios) -> list[str]:
     out = ["VDD", "VSS"]
     for b in ratios:
+        outputs = CURRENT_OUTPUTS.get(b, {})
         out += [f"VBN_{b.upper()}", f"VBP_{b.upper()}"]
-        if b in CASCODED:
-            out += [f"VCN_{b.upper()}", f"VCP_{b.upper()}"]
+        out += [f"{o}_{b.upper()}" for o in ("VCN", "VCP") if b in CASCODED or o in outputs]
+    # VBF_ADD came after the cell's first netlists, so it goes last and every port before it keeps its place
+    for b in ratios:
+        out += [f"{o}_{b.upper()}" for o in CURRENT_OUTPUTS.get(b, {}) if o not in ("VCN", "VCP")]
     return out
 
 

@@ -70,7 +70,8 @@ Own benches such as benches/rnet_dc.sp stand in signoff/scamp.toml without a row
 `signoff sim CONFIG BENCH --corner NAME [--schematic]`, which supplies each corner's models, so the project keeps no
 corner model set of its own. The gm/ID tables come the same way: the command bench gmid sweeps the test structure
 gmid_devices (benches/gmid_devices.spice, one device of each kind) in one ngspice run a corner, and the benches
-gmid_mismatch and gmid_pairs run it with the kit's mismatch models at tt. signoff/scamp_crossings.toml includes signoff/scamp.toml and adds the crossings of the
+gmid_mismatch and gmid_pairs run it with the kit's mismatch models at tt, and noise_fit runs .noise on it at tt for the
+flicker and thermal coefficients of the sizers' noise tables. signoff/scamp_crossings.toml includes signoff/scamp.toml and adds the crossings of the
 specification's ranges as corners, for the runs of each block's shortest bench outside CI.
 
 ## Layout of the repository
@@ -78,7 +79,7 @@ specification's ranges as corners, for the runs of each block's shortest bench o
 | folder | what |
 |---|---|
 | lizampsizer/ | the tool: `lizampsizer size rnet`, `lizampsizer size bias`, `lizampsizer size add` and `lizampsizer size main` (lizampsizer/size/) write design/scamp_rnet.sizes.json, design/scamp_bias.sizes.json, design/scamp_add.sizes.json and design/scamp_main.sizes.json (`lizampsizer size inquad` and `lizampsizer size cmiller` take the matched cells' sizes from the last), `lizampsizer relations [--latex]` prints the paper's relations as lizampsizer/paper.py derives them from the node equations, and `lizampsizer lookup build` and `lizampsizer lookup get` build and read the gm/ID tables (lizampsizer/gmid.py). The kit's model facts that the sizers use (resistor tc, MIM area term) are read in lizampsizer/kit.py |
-| lizampsizer/bench/ | command benches and post scripts that signoff runs: `lizampsizer predict` (the AddAmp's zeros and gains against ngspice), bias_tc, rnet_fit, gmid_sweep, mismatch_fit, and the post scripts of add_cm, add_ol and main_pz |
+| lizampsizer/bench/ | command benches and post scripts that signoff runs: `lizampsizer predict` (the AddAmp's zeros and gains against ngspice), bias_tc, rnet_fit, gmid_sweep, mismatch_fit, noise_fit, and the post scripts of add_cm, add_ol and main_pz |
 | lizampsizer/report/ | the reports that render doc/ (`make rnet-report`, `devices-report`, `bias-report`, `add-report`, `add-doc`, `main-report`, `layout-report`) |
 | design/ | sizes files, written by the tool and committed; schematic and layout both read them |
 | xschem/ | schematics, netlisted in batch into build/netlist/ |

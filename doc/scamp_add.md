@@ -17,7 +17,9 @@ the schematic xschem/scamp_add.sch reads. xschem/check_devices.py fails the netl
 | INP, INN | input | non-inverting and inverting inputs |
 | V0 | output | to R2 |
 | REF | input | mid-rail reference, gate of the current switch |
-| VBN, VBP, VCN, VCP | input | VBN_ADD, VBP_ADD, VCN_ADD and VCP_ADD of scamp_bias |
+| VBN, VBP | input | VBN_ADD and VBP_ADD of scamp_bias |
+| VCN, VBF | input | currents of VCN_ADD (two units) and VBF_ADD (one unit) of scamp_bias, into MCD and MBR |
+| VCP | input | current of VCP_ADD (one unit) of scamp_bias, out of MCP |
 
 ## Circuit
 
@@ -27,12 +29,22 @@ a copy of one p input device with its gate on REF. Below REF the p pair carries 
 tail and the mirror MMD and MMO hands it to the n pair. The handover therefore follows REF at every corner, and its
 centre lies ln 2 / (gm/ID) above REF because the switch is one device against the pair's two. In weak inversion gm
 is the current times gm/ID, so the total gm stays nearly constant through the handover when the mirror's ratio
-(1.07) matches the gm/ID of the two pairs.
+(1.056) matches the gm/ID of the two pairs.
 
-The pairs fold into 3 bias units a side. The sinks MB1 and MB2, the cascodes and the top mirror MT1 and MT2 are
-the unit devices of scamp_bias, so VCN and VCP hold them at the margins that scamp_bias was sized for. The top mirror
+The pairs fold into 2 unit currents a side. Each unit of the sinks MB1 and MB2 and of the top mirror MT1 and MT2 is
+a device over a res_xhigh_po to its rail, with 0.6 V across a sink's resistor at tt and
+0.55 V across a top mirror's in the n region, where it carries the n pair's tail as well. The resistor takes the unit's gm down to
+nearly 1/R, and with it the share of the unit's threshold mismatch and flicker noise that reaches the input. Their
+own mismatch then sets the current, and a long resistor matches better than a device of the same area at low gm/ID.
+The sinks' gate line VBF is the diode MBR over RBR, one unit of the same kind, fed one unit current by scamp_bias.
+The cascode gates are made the same way: VCN is the diode MCD over RCN and VCP the diode MCP over RCP, so that the
+levels follow the resistors' corner and hold each source device 0.1 V above its Vdsat in the n region at tt.
+The kit's res_xhigh_po model turns negative at hundreds of volts, and ngspice's dc sweeps of mismatch samples
+landed on such roots, so each node between a resistor and a source device also carries the drain of an off clamp
+device of the least size (MQB1, MQB2, MQBR, MQCN, MQT1, MQT2, MQCP) to the far rail, and the top mirror's and
+MCP's wells sit on VDD. The clamps carry no current in operation. The top mirror
 converts to one output, OUT1, which drives the pfet units M2 of the second stage against the nfet units ML. CC
-(7 units of 28.69 x 28.69 um) runs from V0 to CT and MRZ from CT to OUT1. The pfet cascodes MPC1 and
+(7 units of 28.59 x 28.59 um) runs from V0 to CT and MRZ from CT to OUT1. The pfet cascodes MPC1 and
 MPC2 sit in wells on their sources, because at -40 C their impact-ionisation current into a body on VDD loads
 OUT1 past the cascode.
 
@@ -41,35 +53,60 @@ OUT1 past the cascode.
 - Tail: 2 pfet units, drawn as one device of L = 4 um with the units' W/L, so that its current moves less with the
   input common mode.
 - Input devices: L = 4 um. Their width is the greatest at which fT = gm/(2 pi Cgg) of one device at half the tail
-  stays at 8 GBW_A. The gate capacitance of wider devices feeds the signal past their gm and lags the loop.
-  The sizing counts that lag as a pole at 4.5 gm/Cgg of one input device at mid-rail, a factor read from add_ol at tt.
+  stays at 10 GBW_A. The gate capacitance of wider devices feeds the signal past their gm and lags the loop.
+  The sizing counts that lag as a pole at 4.5 gm/Cgg of one input device at mid-rail, a factor read from add_ol at tt,
+  and the top mirror's doublet as a pole at twice the mirror's pole. With fT at 8 GBW_A, the ratio of the old fold,
+  add_ol put the second pole at 7.3 GBW_A at ff.
 - CC: gm of both pairs at mid-rail over 2 pi GBW_A at tt, GBW_A = 250 kHz.
 - Second stage: 15 units, enough to put gm2/CC at 10 GBW_A or more at tt.
+- Fold sources: the sinks' resistor for 0.6 V at the unit current at tt (471 kOhm), the top
+  mirror's for 0.55 V at its n-region current (309 kOhm), the devices at
+  L = 4 um and the width at which their threshold mismatch adds 0.25 mV (sinks) and
+  0.55 mV (top mirror) at the input at tt, one pair active. The top mirror's share is the larger because its
+  gate capacitance sets the mirror's pole, which must stay at 8 GBW_A or more.
+- RCN and RCP: the lengths that put the sink and top devices 0.1 V above Vdsat in the n region at tt.
 - MRZ: 1.1 / gm2 at tt (5.83 kOhm), with its gate on VSS and its well on OUT1. A poly
   resistor there carries no DC current, and the kink of the kit's model at zero volts stalls ngspice's dc sweeps.
 
 | device | role | type | W (um) | L (um) | nf | units | d g s b |
 |---|---|---|---|---|---|---|---|
 | MT | p tail (gate VBP) | pfet | 16.28 | 4 | 1 | 1 | PTAIL VBP VDD VDD |
-| MP1 | p input, INP | pfet | 311.68 | 4 | 16 | 1 | FBR INP PTAIL PTAIL |
-| MP2 | p input, INN | pfet | 311.68 | 4 | 16 | 1 | FBL INN PTAIL PTAIL |
-| MSW | current switch (gate REF) | pfet | 311.68 | 4 | 16 | 1 | SWD REF PTAIL PTAIL |
+| MP1 | p input, INP | pfet | 243.36 | 4 | 12 | 1 | FBR INP PTAIL PTAIL |
+| MP2 | p input, INN | pfet | 243.36 | 4 | 12 | 1 | FBL INN PTAIL PTAIL |
+| MSW | current switch (gate REF) | pfet | 243.36 | 4 | 12 | 1 | SWD REF PTAIL PTAIL |
 | MMD | switch mirror, diode | nfet | 4.00 | 4 | 1 | 1 | SWD SWD VSS VSS |
-| MMO | switch mirror, n tail | nfet | 4.28 | 4 | 1 | 1 | NTAIL SWD VSS VSS |
-| MN1 | n input, INP | nfet | 172.44 | 4 | 9 | 1 | FTR INP NTAIL NTAIL |
-| MN2 | n input, INN | nfet | 172.44 | 4 | 9 | 1 | FTL INN NTAIL NTAIL |
-| MB1 | fold sink, left (VBN) | nfet | 1.55 | 2 | 1 | 3 | FBL VBN VSS VSS |
-| MB2 | fold sink, right (VBN) | nfet | 1.55 | 2 | 1 | 3 | FBR VBN VSS VSS |
-| MNC1 | nfet cascode, left (VCN) | nfet | 1.55 | 2 | 1 | 3 | MIR VCN FBL VSS |
-| MNC2 | nfet cascode, right (VCN) | nfet | 1.55 | 2 | 1 | 3 | OUT1 VCN FBR VSS |
-| MPC1 | pfet cascode, left (VCP) | pfet | 4.07 | 2 | 1 | 3 | MIR VCP FTL FTL |
-| MPC2 | pfet cascode, right (VCP) | pfet | 4.07 | 2 | 1 | 3 | OUT1 VCP FTR FTR |
-| MT1 | top mirror, left | pfet | 4.07 | 2 | 1 | 3 | FTL MIR VDD VDD |
-| MT2 | top mirror, right | pfet | 4.07 | 2 | 1 | 3 | FTR MIR VDD VDD |
+| MMO | switch mirror, n tail | nfet | 4.22 | 4 | 1 | 1 | NTAIL SWD VSS VSS |
+| MN1 | n input, INP | nfet | 138.11 | 4 | 7 | 1 | FTR INP NTAIL NTAIL |
+| MN2 | n input, INN | nfet | 138.11 | 4 | 7 | 1 | FTL INN NTAIL NTAIL |
+| MB1 | fold sink, left (VBF) | nfet | 6.65 | 4 | 1 | 2 | FBL VBF SBL VSS |
+| MB2 | fold sink, right (VBF) | nfet | 6.65 | 4 | 1 | 2 | FBR VBF SBR VSS |
+| MBR | fold sink replica, diode on VBF | nfet | 6.65 | 4 | 1 | 1 | VBF VBF SBF VSS |
+| MNC1 | nfet cascode, left (VCN) | nfet | 1.55 | 2 | 1 | 2 | MIR VCN FBL VSS |
+| MNC2 | nfet cascode, right (VCN) | nfet | 1.55 | 2 | 1 | 2 | OUT1 VCN FBR VSS |
+| MPC1 | pfet cascode, left (VCP) | pfet | 4.07 | 2 | 1 | 2 | MIR VCP FTL FTL |
+| MPC2 | pfet cascode, right (VCP) | pfet | 4.07 | 2 | 1 | 2 | OUT1 VCP FTR FTR |
+| MT1 | top mirror, left (diode side) | pfet | 6.65 | 4 | 1 | 2 | FTL MIR STL VDD |
+| MT2 | top mirror, right | pfet | 6.65 | 4 | 1 | 2 | FTR MIR STR VDD |
+| MCD | diode of VCN | nfet | 1.55 | 2 | 1 | 2 | VCN VCN SCN VSS |
+| MCP | diode of VCP | pfet | 4.07 | 2 | 1 | 1 | VCP VCP SCP VDD |
 | M2 | second stage | pfet | 4.07 | 2 | 1 | 15 | V0 OUT1 VDD VDD |
 | ML | second-stage load (VBN) | nfet | 1.55 | 2 | 1 | 15 | V0 VBN VSS VSS |
 | MRZ | Miller nulling resistor, pfet in triode | pfet | 9.07 | 2 | 1 | 1 | CT VSS OUT1 OUT1 |
-| CC | Miller capacitor | cap_mim_m3_1 | 28.69 | 28.69 | | 7 | CT (top) V0 |
+| MQB1 | clamp of SBL | pfet | 0.42 | 0.5 | 1 | 1 | SBL VDD VDD VDD |
+| MQB2 | clamp of SBR | pfet | 0.42 | 0.5 | 1 | 1 | SBR VDD VDD VDD |
+| MQBR | clamp of SBF | pfet | 0.42 | 0.5 | 1 | 1 | SBF VDD VDD VDD |
+| MQCN | clamp of SCN | pfet | 0.42 | 0.5 | 1 | 1 | SCN VDD VDD VDD |
+| MQT1 | clamp of STL | nfet | 0.42 | 0.5 | 1 | 1 | STL VSS VSS VSS |
+| MQT2 | clamp of STR | nfet | 0.42 | 0.5 | 1 | 1 | STR VSS VSS VSS |
+| MQCP | clamp of SCP | nfet | 0.42 | 0.5 | 1 | 1 | SCP VSS VSS VSS |
+| RB1 | sink degeneration, left | res_xhigh_po | 1.41 | 318.55 | | 2 | SBL VSS (body VSS) |
+| RB2 | sink degeneration, right | res_xhigh_po | 1.41 | 318.55 | | 2 | SBR VSS (body VSS) |
+| RBR | replica degeneration | res_xhigh_po | 1.41 | 318.55 | | 1 | SBF VSS (body VSS) |
+| RT1 | top mirror degeneration, left | res_xhigh_po | 1.41 | 209.4 | | 2 | VDD STL (body VSS) |
+| RT2 | top mirror degeneration, right | res_xhigh_po | 1.41 | 209.4 | | 2 | VDD STR (body VSS) |
+| RCN | VCN level | res_xhigh_po | 1.41 | 218.72 | | 1 | SCN VSS (body VSS) |
+| RCP | VCP level | res_xhigh_po | 1.41 | 344.03 | | 1 | VDD SCP (body VSS) |
+| CC | Miller capacitor | cap_mim_m3_1 | 28.59 | 28.59 | | 7 | CT (top) V0 |
 
 ## Predictions per corner
 
@@ -81,25 +118,91 @@ REF.
 
 | corner | tail (uA) | supply (uA) | gm1 (uS) | CC (pF) | GBW_A (kHz) | A0 (dB) | p2/GBW_A | lag pole/GBW_A | z/GBW_A | centre (mV) | gm n/p |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.90 | 28.7 | 18.29 | 11.64 | 250 | 109.1 | 109 | 11.5 | -103 | 36 | 1.002 |
-| ss | 2.18 | 29.1 | 26.30 | 13.07 | 320 | 110.3 | 81 | 12.0 | -6 | 29 | 1.052 |
-| ff | 1.75 | 28.8 | 14.23 | 10.30 | 220 | 107.2 | 119 | 10.9 | 75 | 42 | 0.985 |
-| sf | 1.76 | 26.3 | 16.95 | 11.64 | 232 | 109.2 | 109 | 11.5 | -45 | 36 | 0.998 |
-| fs | 2.04 | 31.0 | 19.58 | 11.64 | 268 | 108.8 | 109 | 11.5 | -3621 | 36 | 1.005 |
+| tt | 1.90 | 26.1 | 18.15 | 11.56 | 250 | 126.7 | 82 | 9.2 | -104 | 36 | 1.000 |
+| ss | 2.18 | 26.5 | 26.04 | 12.98 | 319 | 132.1 | 67 | 8.4 | -6 | 29 | 1.053 |
+| ff | 1.75 | 26.2 | 14.13 | 10.22 | 220 | 118.6 | 82 | 9.4 | 75 | 42 | 0.981 |
+| sf | 1.76 | 24.0 | 16.82 | 11.56 | 232 | 127.0 | 80 | 9.4 | -45 | 36 | 0.997 |
+| fs | 2.04 | 28.3 | 19.44 | 11.56 | 268 | 112.4 | 82 | 9.0 | -3647 | 36 | 1.003 |
+
+The fold sources at each corner, from the same model:
+
+| corner | sink VDS - Vdsat (V) | top VSD - Vdsat (V) | VCN (V) | VCP (V) | VBF (V) | sink gm/ID | sink gm_eff/ID | top gm/ID | top gm_eff/ID | mirror pole/GBW_A |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.120 | 0.329 | 2.060 | 1.300 | 1.713 | 13.5 | 1.16 | 9.8 | 1.82 | 15.3 |
+| ss | 0.177 | 0.436 | 2.309 | 0.729 | 1.924 | 17.2 | 1.04 | 11.2 | 1.68 | 10.8 |
+| ff | 0.069 | 0.237 | 1.832 | 1.845 | 1.522 | 11.3 | 1.29 | 8.9 | 1.99 | 19.5 |
+| sf | 0.106 | 0.295 | 1.896 | 1.291 | 1.592 | 13.9 | 1.25 | 10.1 | 1.96 | 16.4 |
+| fs | 0.135 | 0.363 | 2.223 | 1.310 | 1.833 | 13.2 | 1.08 | 9.6 | 1.69 | 14.2 |
+
+## Input offset and noise
+
+Each source of input offset is given with its sigma at tt, from the Pelgrom coefficients of the lookups (pair
+convention) and the kit's mismatch of the res_xhigh_po body. A fold source puts a current between the two sides,
+which reaches the input divided by the gm of the active pair. The p region has the p pair alone, the n region the
+n pair alone, and at mid-rail both carry the tail. The step column is the handover step, the n region's offset less
+the p region's. The top mirror carries the n pair's tail in the n region and gives up the p pair's in the p region,
+so its share does not cancel in the step, while the sinks' does.
+
+| source | p region (mV) | n region (mV) | mid-rail (mV) | step (mV) |
+|---|---|---|---|---|
+| p pair | 0.566 |  | 0.382 | 0.566 |
+| n pair |  | 0.479 | 0.155 | 0.479 |
+| sink devices | 0.250 | 0.250 | 0.250 | 0.000 |
+| sink resistors | 0.280 | 0.280 | 0.281 | 0.000 |
+| top devices | 0.519 | 0.571 | 0.545 | 0.052 |
+| top resistors | 0.186 | 0.446 | 0.273 | 0.260 |
+| second stage | 0.000 | 0.000 | 0.000 |  |
+| n tail mirror |  |  |  | 0.025 |
+| total | 0.875 | 0.946 | 0.827 | 0.788 |
+
+Over the corners (greatest mid-rail sigma 1.077 mV at ff, against the aim of
+1 mV at 1 sigma, and 3 sigma against the offset row's 5 mV):
+
+| corner | p region (mV) | n region (mV) | mid-rail (mV) | step (mV) | leading at mid-rail |
+|---|---|---|---|---|---|
+| tt | 0.875 | 0.946 | 0.827 | 0.788 | top devices |
+| ss | 0.719 | 0.722 | 0.625 | 0.768 | p pair |
+| ff | 1.086 | 1.220 | 1.077 | 0.809 | top devices |
+| sf | 0.896 | 0.972 | 0.853 | 0.789 | top devices |
+| fs | 0.858 | 0.926 | 0.807 | 0.787 | top devices |
+
+The record of `make add-offset` (lizampsizer/report/add_offset.py, doc/scamp_add.offset.csv), scamp_add alone as a follower into
+600 kOhm fed by scamp_bias, 40 mismatch samples of seeds 1 to 40 at tt on the schematic, INP at REF, REF + 0.5 V and
+REF - 0.4 V, sigma with ddof = 1:
+
+| figure | mean (mV) | sigma (mV) | worst (mV) | predicted sigma (mV) | measured / predicted |
+|---|---|---|---|---|---|
+| vos_mid_mv | +0.070 | 0.932 | -2.040 (sample 4) | 0.827 | 1.13 |
+| vos_high_mv | +0.212 | 1.072 | +2.565 (sample 35) |  |  |
+| vos_low_mv | +0.036 | 0.936 | -2.107 (sample 4) |  |  |
+| step_mv | +0.176 | 0.769 | +2.078 (sample 36) | 0.788 | 0.98 |
+
+Input noise at tt, from the kit's flicker and thermal coefficients (build/gmid/noise.json, `lizampsizer lookup
+noise`) at each device's gm/ID and L. A fold unit puts out its device's gate noise times gm_eff squared and its
+resistor's 4 k T R. The kit's res_xhigh_po carries no flicker term. The gm/ID of MN1 lies past the fit and is taken at its edge.
+
+| source | 1000 Hz, p / n / mid (nV/rtHz) | 20 Hz to 20000 Hz, p / n / mid (uVrms) |
+|---|---|---|
+| p pair | 29.3 /  / 23.2 | 3.88 /  / 3.13 |
+| n pair |  / 67.3 / 30.9 |  / 7.63 / 3.95 |
+| sink devices | 27.3 / 27.3 / 27.4 | 2.34 / 2.34 / 2.35 |
+| sink resistors | 18.9 / 18.8 / 18.9 | 2.66 / 2.66 / 2.67 |
+| top devices | 15.0 / 18.4 / 16.3 | 1.47 / 1.67 / 1.54 |
+| top resistors | 19.9 / 21.5 / 20.8 | 2.82 / 3.04 / 2.94 |
+| total | 50.8 / 80.2 / 57.4 | 6.14 / 9.10 / 7.01 |
 
 ## Handover step
 
-The offset step Vos_n - Vos_p reaches OUT with gain 1. Its sigma comes from the Pelgrom coefficients of the
-lookups (A_VT 11.252 mV um for the nfet and 17.661 mV um for the pfet, pair convention) and the
-gate areas of one device of each pair, plus the fold sources' mismatch weighted by the difference of the pairs' gm.
+The offset step Vos_n - Vos_p reaches OUT with gain 1. Its sigma is the step column above at the corner where it is
+greatest (ff), with A_VT 11.252 mV um for the nfet and 17.661 mV um for the pfet.
 The THD is that of a 1.2 V sine with a square wave of half the step added.
 
 | item | value |
 |---|---|
-| gate area of one n and one p input device | 689.8 and 1246.7 um2 |
-| area of the input devices with the switch | 5119.7 um2 (allowance 25000 um2, a quarter of the area stretch) |
-| sigma of the step | 0.7882 mV (fold part 0.433 mV) |
-| step at 3 sigma | 2.3645 mV, THD -65.39 dB at 2.4 Vpp |
+| gate area of one n and one p input device | 552.4 and 973.4 um2 |
+| area of the input devices with the switch | 4025.2 um2 (allowance 25000 um2, a quarter of the area stretch) |
+| sigma of the step | 0.8087 mV |
+| step at 3 sigma | 2.426 mV, THD -65.16 dB at 2.4 Vpp |
 | budget | 0.3 mV at 3 sigma (-83 dB) |
 | input area the budget needs | 167191 um2 |
 
@@ -115,20 +218,20 @@ beside them. The runs are `signoff sim signoff/scamp.toml predict --corner tt -j
 
 | corner | R2/R1 | predicted zA (rad/s) | simulated zA (rad/s) | eq. 9 (rad/s) | error (%) |
 |---|---|---|---|---|---|
-| tt | 1 | -1.57e+06 | -1.668e+06 | -1.571e+06 | 5.9 |
-| tt | 2 | -7.851e+05 | -8.039e+05 | -7.853e+05 | 2.3 |
-| tt | 1/2 | -3.138e+06 | -3.605e+06 | -3.141e+06 | 13.0 |
-| ss | 1 | -1.755e+06 | -1.852e+06 | -2.012e+06 | 5.2 |
-| ss | 2 | -9.378e+05 | -9.398e+05 | -1.006e+06 | 0.2 |
-| ss | 1/2 | -3.107e+06 | -3.569e+06 | -4.024e+06 | 12.9 |
-| ff | 1 | -1.413e+06 | -1.538e+06 | -1.382e+06 | 8.1 |
-| ff | 2 | -6.988e+05 | -7.313e+05 | -6.912e+05 | 4.4 |
-| ff | 1/2 | -2.893e+06 | -3.438e+06 | -2.765e+06 | 15.9 |
+| tt | 1 | -1.574e+06 | -1.687e+06 | -1.57e+06 | 6.7 |
+| tt | 2 | -7.86e+05 | -8.137e+05 | -7.85e+05 | 3.4 |
+| tt | 1/2 | -3.157e+06 | -3.619e+06 | -3.14e+06 | 12.8 |
+| ss | 1 | -1.756e+06 | -1.88e+06 | -2.007e+06 | 6.6 |
+| ss | 2 | -9.369e+05 | -9.533e+05 | -1.003e+06 | 1.7 |
+| ss | 1/2 | -3.116e+06 | -3.623e+06 | -4.013e+06 | 14.0 |
+| ff | 1 | -1.418e+06 | -1.547e+06 | -1.382e+06 | 8.3 |
+| ff | 2 | -6.998e+05 | -7.372e+05 | -6.909e+05 | 5.1 |
+| ff | 1/2 | -2.915e+06 | -3.414e+06 | -2.763e+06 | 14.6 |
 
 | corner | A_A0 predicted | A_A0 simulated | error (%) | H(0) error at R2 = R1 (%) | 1 + R4/R3 simulated | zero_err_pct | gain_err_pct |
 |---|---|---|---|---|---|---|---|
-| tt | 2.848e+05 | 3.729e+05 | 23.6 | 23.6 | 1.49999 | 13.0 | 23.6 |
-| ss | 3.287e+05 | 3.704e+05 | 11.3 | 11.3 | 1.49999 | 12.9 | 11.3 |
-| ff | 2.303e+05 | 2.622e+05 | 12.2 | 12.2 | 1.49999 | 15.9 | 12.2 |
+| tt | 2.151e+06 | 2.481e+06 | 13.3 | 13.3 | 1.49999 | 12.8 | 13.3 |
+| ss | 4.022e+06 | 3.749e+06 | 7.3 | 7.3 | 1.49999 | 14.0 | 7.3 |
+| ff | 8.543e+05 | 1.004e+06 | 14.9 | 14.9 | 1.49999 | 14.6 | 14.9 |
 
 The characterisation benches add_cm and add_ol are reported in doc/scamp_add_benches.md.

@@ -146,35 +146,35 @@ Runs: `signoff sim signoff/scamp.toml main_pz --corner NAME -j 1 --out build/mai
 
 | corner | p1 (Hz) | GBW / A0 (Hz) | unity, held (MHz) | GBW, mainamp (MHz) | p2 (MHz) | error | Q of p2 | p2 in pz | pz poles | confirmed | pz zeros | confirmed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.6 | 12 | 1.012 | 1.014 | 1.867 / 1.854 | +1 % | real | yes | 474 | 2 | 473 | 0 |
+| tt | 13.6 | 12 | 1.010 | 1.014 | 1.867 / 1.847 | +1 % | real | yes | 474 | 2 | 206 (gave up) | 0 |
 | ss | 11.7 | 10.3 | 1.042 | 1.046 | 1.959 / 1.858 | +5 % | real | yes | 474 | 2 | 474 | 0 |
-| ff | 22 | 19.2 | 1.057 | 1.062 | 1.877 / 1.875 | +0 % | real | yes | 444 | 1 | 474 | 0 |
+| ff | 22 | 19.2 | 1.057 | 1.062 | 1.877 / 1.875 | +0 % | real | yes | 472 | 1 | 473 | 0 |
 | sf | 13.6 | 12.1 | 0.923 | 0.927 | 1.785 / 1.756 | +2 % | real | yes | 474 | 2 | 474 | 0 |
-| fs | 14.6 | 12.7 | 1.096 | 1.101 | 1.971 / 1.940 | +2 % | real | yes | 474 | 2 | 474 | 0 |
-| ss_cold_3v6 | 10.2 | 8.94 | 1.193 | 1.196 | 2.138 |  | real | yes | 474 | 2 | 86 (gave up) | 0 |
-| ss_hot_3v0 | 13.7 | 12.7 | 0.616 | 0.618 | 1.474 |  | real | yes | 474 | 2 | 10 (gave up) | 0 |
-| ff_hot_3v0 | 24.6 | 21.5 | 0.966 | 0.970 | 1.694 |  | real | yes | 474 | 2 | 95 (gave up) | 0 |
-| ss_res_low | 16.7 | 13.3 | 1.649 | 1.657 | 2.154 |  | real | yes | 474 | 2 | 19 (gave up) | 0 |
-| ff_res_high | 14.5 | 13.5 | 0.624 | 0.626 | 1.614 |  | real | yes | 444 | 1 | 474 | 0 |
+| fs | 14.6 | 12.7 | 1.096 | 1.101 | 1.971 / 1.940 | +2 % | real | yes | 474 | 2 | 473 | 0 |
+| ss_cold_3v6 | 10.2 | 8.94 | 1.193 | 1.196 | 2.138 |  | real | yes | 473 | 2 | 474 | 0 |
+| ss_hot_3v0 | 13.8 | 12.7 | 0.618 | 0.618 | 1.480 |  | real | yes | 474 | 2 | 474 | 0 |
+| ff_hot_3v0 | 24.6 | 21.5 | 0.966 | 0.970 | 1.694 |  | real | yes | 474 | 2 | 473 | 0 |
+| ss_res_low | 16.7 | 13.3 | 1.649 | 1.657 | 2.154 |  | real | yes | 474 | 2 | 36 (gave up) | 0 |
+| ff_res_high | 14.5 | 13.5 | 0.624 | 0.626 | 1.614 |  | real | yes | 474 | 1 | 473 | 0 |
 
-At tt pz found 947 roots in the upper half-plane, of which 945 stay unconfirmed or lie within the fit window of the ends of the sweep. The confirmed ones are (`signoff sim signoff/scamp.toml main_pz --corner tt -j 1 --out build/main_report/scamp/tt-main_pz --schematic`):
+At tt pz found 680 roots in the upper half-plane, of which 678 stay unconfirmed or lie within the fit window of the ends of the sweep. The confirmed ones are (`signoff sim signoff/scamp.toml main_pz --corner tt -j 1 --out build/main_report/scamp/tt-main_pz --schematic`):
 
 | kind | pz root (Hz) | magnitude (Hz) | status | ac fit (Hz) |
 |---|---|---|---|---|
-| pole | -13.63 | 13.63 | confirmed | -13.63 |
-| pole | -1.854e+06 | 1.854e+06 | confirmed | -1.854e+06 |
+| pole | -13.6 | 13.6 | confirmed | -13.6 |
+| pole | -1.847e+06 | 1.847e+06 | confirmed | -1.846e+06 |
 
 The crossover fit of the same run, about the unity-gain frequency of 1.01 MHz. Roots outside the window are extrapolated and stand only as the fit's terms:
 
 | kind | root (Hz) | magnitude (Hz) | Q | inside the window |
 |---|---|---|---|---|
-| pole | -13.64 | 13.64 |  | no |
-| pole | -1.854e+06 | 1.854e+06 |  | yes |
-| pole | -6.199e+06 | 6.199e+06 |  | no |
-| pole | 3.405e+07 | 3.405e+07 |  | no |
-| zero | -6.215e+06 | 6.215e+06 |  | no |
-| zero | 1.788e+07 | 1.788e+07 |  | no |
-| zero | 1.162e+07 + 1.637e+07j | 2.007e+07 | 0.86 | no |
+| pole | -13.6 | 13.6 |  | no |
+| pole | -1.847e+06 | 1.847e+06 |  | yes |
+| pole | -6.172e+06 | 6.172e+06 |  | no |
+| pole | 3.456e+07 | 3.456e+07 |  | no |
+| zero | -6.192e+06 | 6.192e+06 |  | no |
+| zero | 1.795e+07 | 1.795e+07 |  | no |
+| zero | 1.158e+07 + 1.644e+07j | 2.011e+07 | 0.87 | no |
 
 ## Quiescent currents and margins
 

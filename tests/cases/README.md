@@ -8,8 +8,9 @@
 | gmid/tt.npz | the tt gm/ID table cut to L = 1 and 2 um, VSB = 0 and 0.5 V, VDS = 0.5, 1.5 and 2.5 V, in float32 | `python3 -m lizampsizer lookup fixture` from build/gmid/tt.npz; the command is also in the table's meta |
 | gmid/tt_units.npz | the tt table of the unit devices (nfet 1.55 um, pfet 4.07 um wide) cut to L = 2 and 4 um, VSB = 0 and 0.5 V, VDS = 0.2, 0.3, 0.4, 0.5, 1.6 and 1.7 V, in float32 | `python3 -m lizampsizer.gmid unit-fixture` from build/gmid/tt_units.npz; the command is also in the table's meta |
 | mismatch_sky130A.json | mismatch coefficients in the format of build/gmid/mismatch.json, with the A_vt of the kit's model file (11.6 and 17.0 mV um), made-up A_beta (0.5 and 2.0 % um) and the sigmas at 10/2 that follow from them | written for the tests |
-| bias_op_tt.txt, bias_start_tt.txt | run.log of bias_op and of bias_start at tt (the start-up record does not settle) | `signoff sim signoff/scamp.toml BENCH --corner tt --schematic -j 1 --out build/bias_report/scamp/tt-BENCH` on build/netlist/scamp_bias.spice |
+| bias_op_tt.txt | run.log of bias_op at tt, the add current outputs on their loads | `signoff sim signoff/scamp.toml bias_op --corner tt --schematic -j 1 --out build/bias_report/scamp/tt-bias_op` on build/netlist/scamp_bias.spice, run by `make bias-crossings` |
 | bias_tc_tt.txt | command.log of bias_tc at tt | the same command with bias_tc |
+| bias_start_tt.txt | run.log of bias_start at tt (the start-up record does not settle) | `signoff sim signoff/scamp.toml bias_start --corner tt --schematic -j 1 --out build/bias_report/scamp/tt-bias_start` on build/netlist/scamp_bias.spice |
 | bias_start_settled.txt | a settled start-up record: ngspice's log of bias_start's tt deck (run.sp of the run above) with 1 pF added from xdut.na to 0 | `ngspice -b run.sp` on that copy |
 | cmiller_unequal.spice | an extracted netlist of scamp_cmiller in the form that the sign-off's extraction writes, with unequal C1 (3 units of 11.03 x 11.03 um) and C2 (6.85 x 9.85 um, once and with m=2), a continued card, dummies and wiring capacitors | written for the tests |
 | predict_pz_tt.txt, predict_ac_tt.txt | the pz and ac results of the predict bench's held run at tt, R2 = R1 | `signoff sim signoff/scamp.toml predict --corner tt --schematic -j 1 --out build/predict_try/tt` on the scratch AddAmp netlist of that day |
@@ -18,3 +19,4 @@
 | predict_pz_missing.txt, predict_pz_none.txt | a zero without its conjugate, and a pz result with no zeros | written for the tests |
 | predict_add.sizes.json | a scamp_add sizes file with made-up model numbers per corner | written for the tests |
 | main_sizes.json | a scamp_main sizes file with made-up predictions per corner, for the report's tests | written for the tests |
+| add_offset_small.csv, add_offset_missing_figure.csv, add_offset_garbled.csv, add_offset_missing_sample.csv | a made-up 4-sample offset record of scamp_add, and the same with an empty step, a step written "3 mV" and sample 3 removed | written for the tests |
