@@ -1,4 +1,4 @@
-Written by `python3 -m lizampsizer.layout_report --out doc/scamp_matched.md` (lizampsizer/layout_report.py); do not edit, run it again.
+Written by `python3 -m lizampsizer.report.layout --out doc/scamp_matched.md` (lizampsizer/report/layout.py); do not edit, run it again.
 
 # scamp_inquad and scamp_cmiller as drawn
 
