@@ -39,20 +39,20 @@ the CPU time (user plus system) of the last run of `.ci/run` on a clean clone.
 
 | part | steps of .ci/run | budget (CPU-min) | measured (CPU-s) |
 |---|---|---|---|
-| lookups | `make lookups devices-report` (five corners' tables, the Pelgrom fit, doc/devices.md) | 8 | 68.6 (tables 52.0, fit 12.4, report 4.2) |
-| builds and pytest | `make install`, `make views` (sizes, the ss_hot_3v0 table, netlists, devices, layouts), `make rnet-report bias-report layout-report`, `make test` | 3 | about 223, over its share (bias-sizes 7.0, ss_hot_3v0 table 10.8, main-sizes 2.5, rnet-report 15.2, bias-report 37.5, test 141.3) |
-| DRC, LVS and extraction | `signoff run signoff/scamp.toml` (drc, lvs and pex of scamp_rnet, scamp_inquad and scamp_cmiller, the main_gain row on the schematic, spec rows not yet measurable) | 8 | 101.9 for the whole run, faults included |
+| lookups | `make lookups devices-report` (five corners' tables, the Pelgrom fit, the noise fit, doc/devices.md) | 8 | 87.9 (tables 61.6, Pelgrom fit 10.2, noise fit 12.2, report 3.9) |
+| builds and pytest | `make install`, `make views` (sizes, the ss_hot_3v0 table, netlists, devices, layouts), `make rnet-report bias-report layout-report`, `make test` | 3 | about 228, over its share (bias-sizes 6.1, add-sizes 2.0, ss_hot_3v0 table 9.7, main-sizes 2.8, rnet-report 12.7, bias-report 30.8, test 162.7) |
+| DRC, LVS and extraction | `signoff run signoff/scamp.toml` (drc, lvs and pex of scamp_rnet, scamp_inquad and scamp_cmiller, the main_gain row on the schematic, spec rows not yet measurable) | 8 | 135.5 for the whole run, faults included |
 | thd | thd bench (not built yet) | 8 | none |
 | swing | swing bench (not built yet) | 12 | none |
 | supply | supply bench (not built yet) | 4 | none |
-| mainamp, loop, psrr, noise | `make main-report` (mainamp, main_op, main_drive, main_drive_op, main_pz and main_cl at five corners); loop, psrr and noise not built yet | 6 | 257.2 |
+| mainamp, loop, psrr, noise | `make main-report` (mainamp, main_op, main_drive, main_drive_op, main_pz and main_cl at five corners); loop, psrr and noise not built yet | 6 | 271.9 |
 | offset and predict | offset bench (not built yet), `lizampsizer predict` (inside the sign-off line above) | 8 | see the sign-off line |
-| faults | the faults check of `signoff run signoff/scamp.toml` (swap_r1_r2_zero, swap_r1_r2_predict) | 23 | 23 s wall, inside the line above |
-| preamp | `signoff run signoff/preamp.toml` (lock and spec rows only) | 20 | 0.6 |
-| whole run | `.ci/run`, as its closing `times` prints it | 100 | 657.6 |
+| faults | the faults check of `signoff run signoff/scamp.toml` (swap_r1_r2_zero, swap_r1_r2_predict) | 23 | 24 s wall, inside the line above |
+| preamp | `signoff run signoff/preamp.toml` (lock and spec rows only) | 20 | 0.5 |
+| whole run | `.ci/run`, as its closing `times` prints it | 100 | 737.1 |
 
 The measured column comes from `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of main at commit
-b38fdd4, on an 8-core machine (420 s wall). The builds' row adds the `cpu-time` lines of its steps; `make
+8beec4a, on an 8-core machine (461 s wall). The builds' row adds the `cpu-time` lines of its steps; `make
 install` prints none. signoff prints the wall time of each check, not its CPU time, so the faults row is a wall time.
 The builds' row is over its share of 180 CPU-s because the tests grew to 141 CPU-s; the whole run stays within its
 100 CPU-minutes.
