@@ -148,9 +148,8 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        mismatch models at tt (doc/devices.md). ``tests/test_mismatch.py::test_a_vt_against_model_file`` holds
        A_VT to the model file's coefficient, and ``tests/test_mismatch.py::test_pelgrom_against_pairs`` holds the
        sigma of a pair at W/L = 10/2 um to a direct run of 100 pairs on another seed. Not built yet: the thd run
-       on the 40 offset seeds at tt (step 6, brief:handover). ``tests/test_add_sizing.py::test_step_sigma_hand``
-       holds the step's sigma to a hand calculation. Since the fold was redrawn with degenerated sources (issue
-       17), the sizing of scamp_add prints the step term by term, with the top mirror's share counted once per
+       on the 40 offset seeds at tt (step 6, brief:handover). Since the fold was redrawn with degenerated sources
+       (issue 17), the sizing of scamp_add prints the step term by term, with the top mirror's share counted once per
        region (``tests/test_add_sizing.py::test_step_counts_the_top_mirror_once_per_region``), and its greatest
        sigma over the corners (2.43 mV at 3 sigma, -65.2 dB) beside the area that the budget needs
        (doc/scamp_add.md, brief:handover). `make add-offset` runs scamp_add alone over 40 mismatch samples at

@@ -22,14 +22,19 @@ def _continuous(kit: str, name: str) -> str:
 
 
 # res_xhigh_po
+def _xhigh_po(kit: str) -> str:
+    """The text of the kit's res_xhigh_po subcircuit, empty when the model file lacks it."""
+    model = _continuous(kit, "models_resistors.spice")
+    start = model.find(".subckt  sky130_fd_pr__res_xhigh_po ")
+    return model[start:model.find(".ends", start)] if start >= 0 else ""
+
+
 def kit_tc(kit: str = KIT) -> dict[str, float]:
     """tc1, tc2 and tnom of the res_xhigh_po body and heads at nominal rs, as the kit's model text gives them.
 
     The body's tc1 is an expression of the sheet resistance, taken at its nominal value.
     """
-    model = _continuous(kit, "models_resistors.spice")
-    start = model.find(".subckt  sky130_fd_pr__res_xhigh_po ")
-    sub = model[start:model.find(".ends", start)] if start >= 0 else ""
+    sub = _xhigh_po(kit)
     body = re.search(rf"^\.model resbody r tc1 = \{{{_NUMBER}-{_NUMBER}\*sw_sky130_fd_pr__res_xhigh_po_rs\}}"
                      r" tc2 = (\S+) tnom = (\S+)\s*$", sub, flags=re.MULTILINE)
     head = re.search(r"^\.model reshead r tc1 = (\S+) tc2 = (\S+) tnom = (\S+)\s*$", sub, flags=re.MULTILINE)
@@ -57,9 +62,7 @@ def tc_factor(tc1: float, tc2: float, tnom: float, t: float) -> float:
 def res_mismatch(kit: str = KIT) -> float:
     """Relative sigma of one res_xhigh_po body times sqrt(w l) (um), for the body's mismatch term
     rbody0 (1 + sw_mm MC_MM_SWITCH AGAUSS(0, 1, 1) / sqrt(w l mult)) with mismatch_factor at 1."""
-    model = _continuous(kit, "models_resistors.spice")
-    start = model.find(".subckt  sky130_fd_pr__res_xhigh_po ")
-    sub = model[start:model.find(".ends", start)] if start >= 0 else ""
+    sub = _xhigh_po(kit)
     form = ("rbody = {rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)"
             "/sqrt(w*l*mult))}")
     coefficient = re.search(rf"^\+ sw_mm_sky130_fd_pr__res_xhigh_po = {_NUMBER}", _continuous(kit, "models_global.spice"),

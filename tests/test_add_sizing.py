@@ -20,18 +20,13 @@ def sizes():
 
 
 # handover step against hand calculations
-def test_step_sigma_hand():
-    # 11.25 mV um over 1250 um2 and 17.66 mV um over 2400 um2, plus 0.2 mV from the fold:
-    # sqrt(0.10125 + 0.129948 + 0.04) = 0.520767 mV
-    assert add.step_sigma(11.25e-3, 17.66e-3, 1250.0, 2400.0, 0.2e-3) == pytest.approx(0.520767e-3, rel=1e-5)
-
-
 def test_area_for_step_hand():
     # (11.25 + 17.66) / 0.1^2 = 2891 um2 per mV um of coefficient: 32523.75 and 51055.06 um2
     n, p = add.area_for_step(11.25e-3, 17.66e-3, 0.1e-3)
     assert n == pytest.approx(32523.75, rel=1e-9)
     assert p == pytest.approx(51055.06, rel=1e-9)
-    assert add.step_sigma(11.25e-3, 17.66e-3, n, p) == pytest.approx(0.1e-3, rel=1e-9)
+    # the two pairs at those areas: sqrt(11.25^2 / n + 17.66^2 / p) mV = 0.1 mV
+    assert math.sqrt(11.25e-3 ** 2 / n + 17.66e-3 ** 2 / p) == pytest.approx(0.1e-3, rel=1e-9)
 
 
 @pytest.mark.parametrize("step_mv, thd_db", [(1.0, -72.86), (0.4, -80.82), (2.4, -65.26)])
@@ -49,11 +44,11 @@ def test_step_thd_against_fft():
     assert add.step_thd_db(1e-3) == pytest.approx(thd, abs=0.05)
 
 
-@pytest.mark.parametrize("args", [(0.0, 17.66e-3, 1.0, 1.0), (11.25e-3, 17.66e-3, -5.0, 1.0),
-                                  (11.25e-3, float("nan"), 1.0, 1.0)])
-def test_step_sigma_bad_input(args):
+@pytest.mark.parametrize("args", [(0.0, 17.66e-3, 0.1e-3), (11.25e-3, float("nan"), 0.1e-3),
+                                  (11.25e-3, 17.66e-3, -0.1e-3)])
+def test_area_for_step_bad_input(args):
     with pytest.raises(add.SizingError):
-        add.step_sigma(*args)
+        add.area_for_step(*args)
 
 
 # the sizes file
@@ -270,3 +265,33 @@ def test_missing_noise_fit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(add.noise, "noise_path", lambda: tmp_path / "noise.json")
     with pytest.raises(add.SizingError, match="no noise coefficients"):
         add.size(root=REPO, tables_dir=REPO / "build" / "gmid")
+
+
+class NoVgs(StubCorner):
+    """A corner whose lookups give a VGS that moves with each step, so that a diode never settles."""
+
+    name = "stub"
+
+    def __init__(self):
+        self.step = 0
+
+    def vgs(self, kind, current, w_um, l_um, vds, vsb=0.0):
+        self.step += 1
+        return 0.8 + 0.01 * (self.step % 2)
+
+
+def test_diode_that_never_settles_fails():
+    with pytest.raises(add.SizingError, match="has no VGS after 30 steps"):
+        add.diode_vgs(NoVgs(), "nfet", 1e-6, 1.55, 2.0)
+
+
+@pytest.mark.parametrize("value", [0, "2", None, 1.5])
+def test_bad_bias_current_output_fails(tmp_path, value):
+    for path in (add.LIMITS, add.RNET_SIZES):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(REPO / path, tmp_path / path)
+    bias = json.loads((REPO / add.BIAS_SIZES).read_text())
+    bias["branches"]["add"]["current_outputs"]["VCN"] = value
+    (tmp_path / add.BIAS_SIZES).write_text(json.dumps(bias))
+    with pytest.raises(add.SizingError, match="current_outputs.VCN"):
+        add.size(root=tmp_path, tables_dir=REPO / "build" / "gmid")

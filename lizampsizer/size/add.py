@@ -77,14 +77,13 @@ TOP_SOURCE_MARGIN_V = 0.05
 SINK_DEVICE_SIGMA_V = 0.25e-3
 TOP_DEVICE_SIGMA_V = 0.55e-3
 OFFSET_AIM_V = 1e-3
+# the off clamp devices on the fold's resistor nodes, of the kit's least size
+CLAMP_W_UM = 0.42
+CLAMP_L_UM = 0.5
 # input noise: the spot frequency and the band of the noise row
 NOISE_SPOT_HZ = 1e3
 NOISE_BAND_HZ = (20.0, 20e3)
 MIRROR_POLE_RATIO = 8.0
-# unit currents that scamp_bias sends into VCN, VCP and VBF, whose diodes and resistors sit in scamp_add
-VCN_UNITS = 2
-VCP_UNITS = 1
-VBF_UNITS = 1
 # the fold nodes see each input device's drain and the cascodes' sources, about this much per um of input width
 FOLD_F_PER_UM = 0.35e-15
 
@@ -122,17 +121,10 @@ def _get(data: dict, path: Path, *keys):
 
 
 # handover
-def step_sigma(a_vt_n: float, a_vt_p: float, area_n_um2: float, area_p_um2: float, fold_sigma_v: float = 0.0) -> float:
-    """Sigma (V) of Vos_n - Vos_p from the Pelgrom coefficients (V um, pair convention) and the pairs' gate areas."""
-    for name, value in (("A_VT nfet", a_vt_n), ("A_VT pfet", a_vt_p), ("nfet area", area_n_um2),
-                        ("pfet area", area_p_um2)):
-        _positive(name, value)
-    return math.sqrt(a_vt_n ** 2 / area_n_um2 + a_vt_p ** 2 / area_p_um2 + fold_sigma_v ** 2)
-
-
 def area_for_step(a_vt_n: float, a_vt_p: float, sigma_v: float) -> tuple[float, float]:
     """Least gate area of one device of each pair for a step sigma, the areas in proportion to the coefficients."""
-    _positive("sigma", sigma_v)
+    for name, value in (("A_VT nfet", a_vt_n), ("A_VT pfet", a_vt_p), ("sigma", sigma_v)):
+        _positive(name, value)
     k = (a_vt_n + a_vt_p) / sigma_v ** 2
     return k * a_vt_n, k * a_vt_p
 
@@ -249,9 +241,10 @@ def diode_vgs(c: Corner, kind: str, current: float, w_um: float, l_um: float, vs
     for _ in range(30):
         g = c.vgs(kind, current, w_um, l_um, vds=_clamp(v, 0.1, 3.6), vsb=vsb)
         if abs(g - v) < 1e-6:
-            break
+            return g
         v = g
-    return g
+    raise SizingError(f"{c.name}: the {kind} diode {w_um:g}/{l_um:g} um at {current * 1e6:.3g} uA has no VGS after "
+                      "30 steps")
 
 
 def source_point(c: Corner, kind: str, current: float, w_um: float, l_um: float, r_ohm: float, vds: float) -> dict:
@@ -268,12 +261,12 @@ def fold_levels(c: Corner, sizes: dict, resistor: dict, i_ncas: float, i_pcas: f
                 i_top: float) -> dict:
     """Drain voltages of the fold's source devices, set by the diodes and resistors on VCN and VCP.
 
-    VCN is the VGS of MCD over RCN at VCN_UNITS unit currents, and the nfet cascodes' sources sit a VGS below it;
-    VCP is the same for MCP and RCP at VCP_UNITS. Currents are those of one unit of each device.
+    VCN is the VGS of MCD over RCN, one unit current of scamp_bias in each unit of MCD, and the nfet cascodes'
+    sources sit a VGS below it; VCP is the same for MCP and RCP. Currents are those of one unit of each device.
     """
     dev, res = sizes["devices"], sizes["resistors"]
     mcd, mcp, ncas, pcas = dev["MCD"], dev["MCP"], dev["MNC1"], dev["MPC1"]
-    i_cn = VCN_UNITS * c.unit_a
+    i_cn = mcd["count"] * c.unit_a
     v_scn = i_cn * resistance(res["RCN"]["l_um"], resistor, c) / res["RCN"]["count"]
     vcn = v_scn + diode_vgs(c, "nfet", i_cn / mcd["count"], mcd["w_um"], mcd["l_um"], vsb=v_scn)
     fb = 0.3
@@ -282,7 +275,9 @@ def fold_levels(c: Corner, sizes: dict, resistor: dict, i_ncas: float, i_pcas: f
         if abs(new - fb) < 1e-6:
             break
         fb = new
-    i_cp = VCP_UNITS * c.unit_a
+    else:
+        raise SizingError(f"{c.name}: the fold node under the nfet cascodes has no level after 30 steps")
+    i_cp = mcp["count"] * c.unit_a
     drop = i_cp * resistance(res["RCP"]["l_um"], resistor, c) / res["RCP"]["count"]
     drop += diode_vgs(c, "pfet", i_cp / mcp["count"], mcp["w_um"], mcp["l_um"], vsb=drop)
     ft_drop = _clamp(drop - c.vgs("pfet", i_pcas, pcas["w_um"], pcas["l_um"], vds=1.0), 0.05, 2.0)
@@ -321,9 +316,9 @@ def source_width(c: Corner, kind: str, count: int, r_ohm: float, gm_in: float, s
         need = (math.hypot(a_vt, a_beta / (s["gm"] / s["id"])) * count * s["gm_eff"] / (gm_in * sigma_v)) ** 2
         new = need / (count * FOLD_L_UM)
         if abs(new - w) < 1e-4 * w:
-            break
+            return new
         w = new
-    return new
+    raise SizingError(f"{c.name}: no {kind} fold source width for {sigma_v * 1e3:g} mV after 40 steps")
 
 
 def input_width_for_ft(c: Corner, kind: str, current: float, l_um: float, ft_min_hz: float, vds: float,
@@ -413,7 +408,14 @@ def load_inputs(root: Path, kit: str) -> dict:
         noise_fit = noise.load(kit=kit)
     except noise.NoiseError as exc:
         raise SizingError(str(exc)) from None
+    outputs = _get(bias, BIAS_SIZES, "branches", "add", "current_outputs")
+    for name in ("VCN", "VCP", "VBF"):
+        count = outputs.get(name) if isinstance(outputs, dict) else None
+        if not (isinstance(count, int) and not isinstance(count, bool) and count >= 1):
+            raise SizingError(f"{BIAS_SIZES}: branches.add.current_outputs.{name} = {count!r}, want a whole number of"
+                              " unit currents of 1 or more")
     return {"units": units, "unit_a": unit_a, "load_ohm": load_ohm, "corners": corners, "area_stretch": area_stretch,
+            "bias_outputs": {name: outputs[name] for name in ("VCN", "VCP", "VBF")},
             "offset_max": offset_max, "a_vt": a_vt, "a_beta": a_beta, "resistor": resistor,
             "a_r": kit_facts.res_mismatch(kit), "noise": noise_fit}
 
@@ -505,6 +507,7 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
     # between a resistor and a source carries a junction to each rail: the source device's own to its body on the
     # near rail, and the drain of an off clamp device of the least size to the far rail.
     un, up = units["nfet"], units["pfet"]
+    outputs = inputs["bias_outputs"]
     mirror_out_w = round(MIRROR_W_UM * ratio, 2)
     devices = {
         "MT": device("pfet", tail_w, TAIL_L_UM, 1, 1, "PTAIL", "VBP", "VDD", "VDD"),
@@ -517,15 +520,15 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
         "MN2": device("nfet", nf_w, INPUT_L_UM, nnf, 1, "FTL", "INN", "NTAIL", "NTAIL"),
         "MB1": device("nfet", sink_w, FOLD_L_UM, sink_nf, fold_units, "FBL", "VBF", "SBL", "VSS"),
         "MB2": device("nfet", sink_w, FOLD_L_UM, sink_nf, fold_units, "FBR", "VBF", "SBR", "VSS"),
-        "MBR": device("nfet", sink_w, FOLD_L_UM, sink_nf, VBF_UNITS, "VBF", "VBF", "SBF", "VSS"),
+        "MBR": device("nfet", sink_w, FOLD_L_UM, sink_nf, outputs["VBF"], "VBF", "VBF", "SBF", "VSS"),
         "MNC1": device("nfet", un["w_um"], un["l_um"], 1, fold_units, "MIR", "VCN", "FBL", "VSS"),
         "MNC2": device("nfet", un["w_um"], un["l_um"], 1, fold_units, "OUT1", "VCN", "FBR", "VSS"),
         "MPC1": device("pfet", up["w_um"], up["l_um"], 1, fold_units, "MIR", "VCP", "FTL", "FTL"),
         "MPC2": device("pfet", up["w_um"], up["l_um"], 1, fold_units, "OUT1", "VCP", "FTR", "FTR"),
         "MT1": device("pfet", top_w, FOLD_L_UM, top_nf, fold_units, "FTL", "MIR", "STL", "VDD"),
         "MT2": device("pfet", top_w, FOLD_L_UM, top_nf, fold_units, "FTR", "MIR", "STR", "VDD"),
-        "MCD": device("nfet", un["w_um"], un["l_um"], 1, VCN_UNITS, "VCN", "VCN", "SCN", "VSS"),
-        "MCP": device("pfet", up["w_um"], up["l_um"], 1, VCP_UNITS, "VCP", "VCP", "SCP", "VDD"),
+        "MCD": device("nfet", un["w_um"], un["l_um"], 1, outputs["VCN"], "VCN", "VCN", "SCN", "VSS"),
+        "MCP": device("pfet", up["w_um"], up["l_um"], 1, outputs["VCP"], "VCP", "VCP", "SCP", "VDD"),
         "M2": device("pfet", up["w_um"], up["l_um"], 1, stage2_units, "V0", "OUT1", "VDD", "VDD"),
         "ML": device("nfet", un["w_um"], un["l_um"], 1, stage2_units, "V0", "VBN", "VSS", "VSS"),
     }
@@ -537,16 +540,15 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
     if rz_w < 0.42:
         raise SizingError(f"nulling pfet of {rz_target:.0f} ohm needs W = {rz_w} um, under 0.42 um")
     devices["MRZ"] = device("pfet", rz_w, NULLING_L_UM, 1, 1, "CT", "VSS", "OUT1", "OUT1")
-    clamp = {"nfet": (0.42, 0.5), "pfet": (0.42, 0.5)}
     for name, kind, node in (("MQB1", "pfet", "SBL"), ("MQB2", "pfet", "SBR"), ("MQBR", "pfet", "SBF"),
                              ("MQCN", "pfet", "SCN"), ("MQT1", "nfet", "STL"), ("MQT2", "nfet", "STR"),
                              ("MQCP", "nfet", "SCP")):
         rail = "VDD" if kind == "pfet" else "VSS"
-        devices[name] = device(kind, clamp[kind][0], clamp[kind][1], 1, 1, node, rail, rail, rail)
+        devices[name] = device(kind, CLAMP_W_UM, CLAMP_L_UM, 1, 1, node, rail, rail, rail)
     resistors = {
         "RB1": resistor_entry(resistor, l_fold, fold_units, "SBL", "VSS"),
         "RB2": resistor_entry(resistor, l_fold, fold_units, "SBR", "VSS"),
-        "RBR": resistor_entry(resistor, l_fold, VBF_UNITS, "SBF", "VSS"),
+        "RBR": resistor_entry(resistor, l_fold, outputs["VBF"], "SBF", "VSS"),
         "RT1": resistor_entry(resistor, l_top, fold_units, "VDD", "STL"),
         "RT2": resistor_entry(resistor, l_top, fold_units, "VDD", "STR"),
         "RCN": resistor_entry(resistor, l_fold, 1, "SCN", "VSS"),
@@ -561,7 +563,6 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
     # handover step: both pairs and the fold's current sources, at the corner where it is greatest
     area_n = nf_w * nnf * INPUT_L_UM
     area_p = pf * pnf * INPUT_L_UM
-    fold = max(p["handover"]["fold_sigma_v"] for p in predicted.values())
     step_corner = greatest({name: p["offset"]["step_mv"] for name, p in predicted.items()})
     sigma = predicted[step_corner]["offset"]["step_mv"] * 1e-3
     need_n, need_p = area_for_step(a_n, a_p, STEP_BUDGET_V / 3)
@@ -571,7 +572,6 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
         "area_nfet_um2": round(area_n, 1), "area_pfet_um2": round(area_p, 1),
         "input_area_um2": round(input_area, 1), "allowance_um2": round(allowance, 1),
         "sigma_mv": round(sigma * 1e3, 4), "three_sigma_mv": round(3 * sigma * 1e3, 4), "at": step_corner,
-        "fold_sigma_mv": round(fold * 1e3, 4),
         "thd_three_sigma_db": round(step_thd_db(3 * sigma), 2),
         "budget_three_sigma_mv": STEP_BUDGET_V * 1e3,
         "area_for_budget_nfet_um2": round(need_n, 0), "area_for_budget_pfet_um2": round(need_p, 0),
@@ -597,7 +597,7 @@ def size(*, gbw_hz: float = GBW_HZ, tail_units: int = TAIL_UNITS, fold_units: in
                "fold_r_tt_ohm": r_fold, "top_degeneration_v": TOP_DEGENERATION_V, "top_r_tt_ohm": r_top,
                "source_margin_v": SOURCE_MARGIN_V, "top_source_margin_v": TOP_SOURCE_MARGIN_V,
                "sink_device_sigma_mv": SINK_DEVICE_SIGMA_V * 1e3, "top_device_sigma_mv": TOP_DEVICE_SIGMA_V * 1e3,
-               "bias_units": {"VCN": VCN_UNITS, "VCP": VCP_UNITS, "VBF": VBF_UNITS}}
+               "bias_units": outputs}
     return {**sizes, "choices": choices, "handover": handover, "offset": offset,
             "noise": predicted["tt"].pop("noise"), "predicted": predicted}
 
@@ -625,8 +625,11 @@ def stack_lengths(c: Corner, sizes: dict, inputs: dict, tail: float, ratio: floa
         miss_p = top["vdsat"] + TOP_SOURCE_MARGIN_V - levels["vsd_top"]
         if max(abs(miss_n), abs(miss_p)) < 1e-5:
             break
-        res["RCN"]["l_um"] += miss_n / (VCN_UNITS * c.unit_a * resistor["rs_ohm_per_um"])
-        res["RCP"]["l_um"] += miss_p / (VCP_UNITS * c.unit_a * resistor["rs_ohm_per_um"])
+        res["RCN"]["l_um"] += miss_n / (dev["MCD"]["count"] * c.unit_a * resistor["rs_ohm_per_um"])
+        res["RCP"]["l_um"] += miss_p / (dev["MCP"]["count"] * c.unit_a * resistor["rs_ohm_per_um"])
+    else:
+        raise SizingError(f"{c.name}: RCN and RCP leave the fold sources {miss_n * 1e3:+.1f} and {miss_p * 1e3:+.1f} mV "
+                          "off their margins after 40 steps")
     for name in ("RCN", "RCP"):
         res[name]["l_um"] = round(res[name]["l_um"], 2)
 
@@ -723,7 +726,7 @@ def noise_terms(sizes: dict, inputs: dict, pts: dict, sink: dict, tops: dict) ->
             past.append(name)
         return density
 
-    def source(kind: str, name: str, resistor: str, unit: dict) -> tuple[noise.Density, noise.Density]:
+    def source(kind: str, name: str, unit: dict) -> tuple[noise.Density, noise.Density]:
         g = unit["gm"] + unit["gmbs"]
         r = unit["r_ohm"]
         device_part = device(kind, name, unit).scaled(2 * k * unit["gm_eff"] ** 2)
@@ -735,10 +738,10 @@ def noise_terms(sizes: dict, inputs: dict, pts: dict, sink: dict, tops: dict) ->
             "n": {"n pair": device("nfet", "MN1", pts["n"]).scaled(2)},
             "mid": {"p pair": device("pfet", "MP1", pts["mid_p"]).scaled(2 * (pts["mid_p"]["gm"] / gm["mid"]) ** 2),
                     "n pair": device("nfet", "MN1", pts["mid_n"]).scaled(2 * (pts["mid_n"]["gm"] / gm["mid"]) ** 2)}}
-    sink_device, sink_resistor = source("nfet", "MB1", "RB1", sink)
+    sink_device, sink_resistor = source("nfet", "MB1", sink)
     regions = {}
     for region, g in gm.items():
-        top_device, top_resistor = source("pfet", "MT1", "RT1", tops[region])
+        top_device, top_resistor = source("pfet", "MT1", tops[region])
         currents = {"sink devices": sink_device, "sink resistors": sink_resistor, "top devices": top_device,
                     "top resistors": top_resistor}
         terms = {**pair[region], **{name: d.scaled(1 / g ** 2) for name, d in currents.items()}}
@@ -832,7 +835,6 @@ def predict_corner(c: Corner, sizes: dict, inputs: dict) -> dict:
     offset = offset_terms(c, sizes, inputs, regions, sink, tops, r1)
     # the noise fit holds at its own temperature only, so the table is made at tt
     input_noise = noise_terms(sizes, inputs, regions, sink, tops) if c.name == "tt" else None
-    fold_sigma = offset["fold_current_a"] * abs(1 / gm_n - 1 / gm_p)
 
     return {
         "vdd_v": c.vdd, "unit_ua": round(c.unit_a * 1e6, 4), "tail_ua": round(tail * 1e6, 4),
@@ -856,8 +858,7 @@ def predict_corner(c: Corner, sizes: dict, inputs: dict) -> dict:
         **({"noise": input_noise} if input_noise else {}),
         "model": {"a0": a0, "p1_rad_s": p1, "p2_rad_s": p2, "z_rad_s": z},
         "handover": {"centre_above_ref_v": round(centre, 4), "gm_p_only_us": round(gm_p * 1e6, 4),
-                     "gm_n_only_us": round(gm_n * 1e6, 4), "gm_ratio_n_p": round(gm_n / gm_p, 4),
-                     "fold_sigma_v": fold_sigma},
+                     "gm_n_only_us": round(gm_n * 1e6, 4), "gm_ratio_n_p": round(gm_n / gm_p, 4)},
         "checks": {
             "dc_gain": bool(20 * math.log10(a0) >= DC_GAIN_DB),
             "second_pole": bool(p2_lag >= SECOND_POLE_RATIO * 2 * math.pi * gbw),
