@@ -6,9 +6,12 @@ from __future__ import annotations
 import math
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
+
+from . import records
 
 BENCHES = ("add_cm", "add_ol")
 DATA = {"add_cm": "add_cm.txt", "add_ol": "add_ol.txt"}
@@ -32,25 +35,8 @@ class AddError(RuntimeError):
 
 # wrdata tables
 
-def read_wrdata(text: str, columns: tuple[str, ...], where: str) -> np.ndarray:
-    """The rows of a wrdata table with one scale and the named columns (a complex vector takes two)."""
-    lines = [ln.split() for ln in text.splitlines() if ln.strip()]
-    if not lines or tuple(lines[0]) != columns:
-        raise AddError(f"{where}: header {' '.join(lines[0]) if lines else 'missing'}, want {' '.join(columns)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(columns):
-            raise AddError(f"{where}, line {number}: {len(words)} fields, want {len(columns)}")
-        try:
-            row = [float(w) for w in words]
-        except ValueError:
-            raise AddError(f"{where}, line {number}: {' '.join(words)} is not a row of numbers") from None
-        if not all(map(math.isfinite, row)):
-            raise AddError(f"{where}, line {number}: {' '.join(words)} holds a value that is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise AddError(f"{where}: {len(rows)} rows, no sweep")
-    return np.array(rows)
+read_wrdata = partial(records.read_wrdata, error=AddError)
+check_log_sweep = partial(records.check_log_sweep, error=AddError)
 
 
 def check_linear_sweep(x: np.ndarray, first: float, last: float, step: float, where: str) -> None:

@@ -8,12 +8,13 @@ import os
 import re
 import sys
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from .. import spice
-from . import predict
+from . import predict, records
 
 # the decks' conditions
 LOAD_OHM = 1e3
@@ -47,35 +48,8 @@ class MainError(RuntimeError):
     """A run, record, sizes file or figure that the report cannot use; the message names it."""
 
 
-# wrdata tables
-
-def read_wrdata(text: str, columns: tuple[str, ...], where: str) -> np.ndarray:
-    """The rows of a wrdata table with one scale and the named columns (a complex vector takes two)."""
-    lines = [ln.split() for ln in text.splitlines() if ln.strip()]
-    if not lines or tuple(w.lower() for w in lines[0]) != columns:
-        raise MainError(f"{where}: header {' '.join(lines[0]) if lines else 'missing'}, want {' '.join(columns)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(columns):
-            raise MainError(f"{where}, line {number}: {len(words)} fields, want {len(columns)}")
-        try:
-            row = [float(w) for w in words]
-        except ValueError:
-            raise MainError(f"{where}, line {number}: {' '.join(words)} is not a row of numbers") from None
-        if not all(map(math.isfinite, row)):
-            raise MainError(f"{where}, line {number}: {' '.join(words)} holds a value that is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MainError(f"{where}: {len(rows)} rows, no sweep")
-    return np.array(rows)
-
-
-def check_log_sweep(f: np.ndarray, first: float, last: float, per_decade: int, where: str) -> None:
-    count = round(per_decade * math.log10(last / first)) + 1
-    if abs(math.log10(f[0] / first)) > 1e-6 or abs(math.log10(f[-1] / last)) > 1e-6 or len(f) != count:
-        raise MainError(f"{where}: sweep from {f[0]:.4g} to {f[-1]:.4g} Hz in {len(f)} points, want {first:g} to"
-                        f" {last:g} Hz in {count}")
-
+read_wrdata = partial(records.read_wrdata, error=MainError)
+check_log_sweep = partial(records.check_log_sweep, error=MainError)
 
 
 # main_pz: the held run and its roots
