@@ -110,6 +110,9 @@ is the finger width times nf. A device or capacitor of count N is drawn once, an
 NAME_1 to NAME_N (sizes_instances), so xschem writes one card per unit and the netlist follows the count.
 CM1 and CM2 run from OUT to the output gates GP and GN. A capacitor on the gain-boosted fold FB2 would make its
 booster loop ring, and cascoded Miller compensation through FT2 left the closed MainAmp oscillating into 300 pF.
+MQP1, MQN1, MQP2 and MQN2 are off devices that give each input a junction to each rail. In scamp the inputs
+see only res_xhigh_po resistors and gates, and without them an op found a root of the kit's resistor model at
+hundreds of volts.
 Testbenches tie SD to VSS and return ISP and ISN to OUT through 10 kOhm sense resistors.
 xschem/check_devices.py fails the netlist when a unit, a terminal or a size differs from the sizes file."""
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "INP"), ("ipin", "INN"), ("opin", "OUT"), ("ipin", "REF"),
@@ -131,6 +134,7 @@ def draw(s):
     class_ab_bias(s)
     output_stage(s)
     shutdown(s)
+    input_clamps(s)
 
 
 def input_stage(s):
@@ -312,6 +316,17 @@ def shutdown(s):
         rail_up(s, up["s"], "VDD")
         rail_down(s, up["d"], high)
         rail_up(s, down["d"], low)
+        rail_down(s, down["s"], "VSS")
+
+
+def input_clamps(s):
+    s.text("off clamps, a junction from each input to each rail", 3170, 300, 0.4)
+    for line, p, n, node in ((3200, "MQP1", "MQN1", "INP"), (3470, "MQP2", "MQN2", "INN")):
+        up = device(s, p, "pfet", line, 440, gate="VDD", body="VDD")
+        down = device(s, n, "nfet", line, 680, gate="VSS", body="VSS")
+        rail_up(s, up["s"], "VDD")
+        rail_down(s, up["d"], node)
+        rail_up(s, down["d"], node)
         rail_down(s, down["s"], "VSS")
 
 

@@ -11,6 +11,9 @@ is the finger width times nf. A device or capacitor of count N is drawn once, an
 NAME_1 to NAME_N (sizes_instances), so xschem writes one card per unit and the netlist follows the count.
 CM1 and CM2 run from OUT to the output gates GP and GN. A capacitor on the gain-boosted fold FB2 would make its
 booster loop ring, and cascoded Miller compensation through FT2 left the closed MainAmp oscillating into 300 pF.
+MQP1, MQN1, MQP2 and MQN2 are off devices that give each input a junction to each rail. In scamp the inputs
+see only res_xhigh_po resistors and gates, and without them an op found a root of the kit's resistor model at
+hundreds of volts.
 Testbenches tie SD to VSS and return ISP and ISN to OUT through 10 kOhm sense resistors.
 xschem/check_devices.py fails the netlist when a unit, a terminal or a size differs from the sizes file.} -400 -840 0 0 0.3 0.3 {}
 T {ports} -400 -560 0 0 0.4 0.4 {}
@@ -928,3 +931,92 @@ N 2900 650 2900 620 {lab=VAN}
 C {lab_pin.sym} 2900 620 3 1 {name=l122 sig_type=std_logic lab=VAN}
 N 2900 710 2900 740 {lab=VSS}
 C {lab_pin.sym} 2900 740 1 1 {name=l123 sig_type=std_logic lab=VSS}
+T {off clamps, a junction from each input to each rail} 3170 300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3180 440 0 0 {name="tcleval([sizes_instances scamp_main devices MQP1])"
+L="tcleval([sizes_get scamp_main devices MQP1 l_um])"
+W="tcleval([sizes_width scamp_main MQP1])"
+nf="tcleval([sizes_get scamp_main devices MQP1 nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 3160 440 3130 440 {lab=VDD}
+C {lab_pin.sym} 3130 440 0 0 {name=l124 sig_type=std_logic lab=VDD}
+N 3200 440 3290 440 {lab=VDD}
+C {lab_pin.sym} 3290 440 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3180 680 0 0 {name="tcleval([sizes_instances scamp_main devices MQN1])"
+L="tcleval([sizes_get scamp_main devices MQN1 l_um])"
+W="tcleval([sizes_width scamp_main MQN1])"
+nf="tcleval([sizes_get scamp_main devices MQN1 nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 3160 680 3130 680 {lab=VSS}
+C {lab_pin.sym} 3130 680 0 0 {name=l126 sig_type=std_logic lab=VSS}
+N 3200 680 3290 680 {lab=VSS}
+C {lab_pin.sym} 3290 680 0 1 {name=l127 sig_type=std_logic lab=VSS}
+N 3200 410 3200 380 {lab=VDD}
+C {lab_pin.sym} 3200 380 3 1 {name=l128 sig_type=std_logic lab=VDD}
+N 3200 470 3200 500 {lab=INP}
+C {lab_pin.sym} 3200 500 1 1 {name=l129 sig_type=std_logic lab=INP}
+N 3200 650 3200 620 {lab=INP}
+C {lab_pin.sym} 3200 620 3 1 {name=l130 sig_type=std_logic lab=INP}
+N 3200 710 3200 740 {lab=VSS}
+C {lab_pin.sym} 3200 740 1 1 {name=l131 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3450 440 0 0 {name="tcleval([sizes_instances scamp_main devices MQP2])"
+L="tcleval([sizes_get scamp_main devices MQP2 l_um])"
+W="tcleval([sizes_width scamp_main MQP2])"
+nf="tcleval([sizes_get scamp_main devices MQP2 nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 3430 440 3400 440 {lab=VDD}
+C {lab_pin.sym} 3400 440 0 0 {name=l132 sig_type=std_logic lab=VDD}
+N 3470 440 3560 440 {lab=VDD}
+C {lab_pin.sym} 3560 440 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3450 680 0 0 {name="tcleval([sizes_instances scamp_main devices MQN2])"
+L="tcleval([sizes_get scamp_main devices MQN2 l_um])"
+W="tcleval([sizes_width scamp_main MQN2])"
+nf="tcleval([sizes_get scamp_main devices MQN2 nf])"
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 3430 680 3400 680 {lab=VSS}
+C {lab_pin.sym} 3400 680 0 0 {name=l134 sig_type=std_logic lab=VSS}
+N 3470 680 3560 680 {lab=VSS}
+C {lab_pin.sym} 3560 680 0 1 {name=l135 sig_type=std_logic lab=VSS}
+N 3470 410 3470 380 {lab=VDD}
+C {lab_pin.sym} 3470 380 3 1 {name=l136 sig_type=std_logic lab=VDD}
+N 3470 470 3470 500 {lab=INN}
+C {lab_pin.sym} 3470 500 1 1 {name=l137 sig_type=std_logic lab=INN}
+N 3470 650 3470 620 {lab=INN}
+C {lab_pin.sym} 3470 620 3 1 {name=l138 sig_type=std_logic lab=INN}
+N 3470 710 3470 740 {lab=VSS}
+C {lab_pin.sym} 3470 740 1 1 {name=l139 sig_type=std_logic lab=VSS}

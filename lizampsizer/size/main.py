@@ -18,7 +18,7 @@ from scipy.optimize import brentq
 from .. import gmid, runs, spice
 from ..files import write_atomic
 from ..kit import mim_capacitance, mim_coefficients
-from .add import Corner, SizingError, _get, _positive, _read_json, _rounded, device
+from .add import CLAMP_L_UM, CLAMP_W_UM, Corner, SizingError, _get, _positive, _read_json, _rounded, device
 
 CELL = "scamp_main"
 KIT = "sky130A"
@@ -472,6 +472,14 @@ def size(*, gbw_hz: float = GBW_HZ, iq_out_ua: float = IQ_OUT_A * 1e6, tail_unit
         "MSAP": device("pfet", SMALL["bias_pull"], SMALL_L_UM, 1, 1, "VAP", "SDB", "VDD", "VDD"),
         "MSAN": device("nfet", SMALL["bias_pull"], SMALL_L_UM, 1, 1, "VAN", "SD", "VSS", "VSS"),
     }
+
+    # In scamp the inputs sit between res_xhigh_po resistors and gates only, and an op of the whole driver at
+    # ss_hot_3v0 landed on a root of the kit's resistor model with M at -311 V. An off device of the least size
+    # on each input to each rail gives the node a junction to both rails (as the AddAmp's fold nodes have).
+    for name, kind, node in (("MQP1", "pfet", "INP"), ("MQN1", "nfet", "INP"),
+                             ("MQP2", "pfet", "INN"), ("MQN2", "nfet", "INN")):
+        rail = "VDD" if kind == "pfet" else "VSS"
+        devices[name] = device(kind, CLAMP_W_UM, CLAMP_L_UM, 1, 1, node, rail, rail, rail)
 
     # Class-AB bias stacks: MDN2 and MDP2 at the current density of MAN and MAP at an even split of the right
     # branch, MDN1 and MDP1 a fraction of the output devices; the fraction is then set so that the translinear
