@@ -61,3 +61,14 @@ main-report: build/netlist/scamp_main.spice build/netlist/scamp_bias.spice
 # The crossings run outside CI; their figures are committed with the report.
 main-crossings: build/netlist/scamp_main.spice build/netlist/scamp_bias.spice
 	$(CPUTIME) $(PYTHON) -m lizampsizer.report.main --crossings --out doc/scamp_main.md
+
+.PHONY: scamp-report scamp-runs
+
+# doc/scamp.md from the committed record of the runs and the sizes files; it simulates nothing
+scamp-report:
+	$(CPUTIME) $(PYTHON) -m lizampsizer.report.scamp --out doc/scamp.md
+
+# loop and supply at the corners and crossings, outside CI; doc/scamp.runs.csv is committed with the report
+scamp-runs: build/netlist/scamp.spice build/netlist/scamp_bias.spice build/netlist/scamp_add.spice \
+	build/netlist/scamp_main.spice build/netlist/scamp_rnet.spice
+	$(CPUTIME) $(PYTHON) -m lizampsizer.report.scamp --runs --out doc/scamp.md

@@ -81,8 +81,11 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        fails unless the reference settles within 10 % of its op value (doc/scamp_bias.md, section "Start-up",
        ``tests/test_bias_report.py::test_oscillating_record_at_tt_fails``). It found the first start-up latching
        dead on the slow ramp and the loop through NA oscillating at about 6 MHz; the start-up was redrawn and NA
-       got a MIM capacitor, and every corner and crossing now settles. Not built yet: the same ramps on the whole
-       scamp in the supply bench (step 6, row scamp:spec:iq).
+       got a MIM capacitor, and every corner and crossing now settles. The supply bench ramps the whole scamp
+       the same way and prints no iq_ua unless both ramps start (second review, case 1): it is met on the
+       schematic at every corner and crossing (doc/scamp.md), and the fault supply_no_startup of
+       signoff/scamp.toml (scamp_bias without its start-up kick) is caught by the faults check. thd and swing
+       are not built yet (step 9).
    * - L3
      - A wide pending row hid a met row that regressed
      - high
@@ -103,8 +106,12 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        (``tests/test_layout_views.py::test_layout_follows_the_orders``). A fault patched into the sizes file
        therefore reaches both views or fails the netlist check. For scamp_bias a copy of the schematic is netlisted
        again from an edited copy of its sizes file, and the wider device shows in the netlist
-       (``tests/test_bias_netlist.py::test_schematic_follows_sizes_file``). The rest is not built yet. Step 8 builds the
-       unwrapped-phase loop bench and the faults (brief:fault-* rows).
+       (``tests/test_bias_netlist.py::test_schematic_follows_sizes_file``). The loop bench takes each margin from
+       the unwrapped phase at the last 0 dB crossing (lizampsizer/bench/loop_post.py): a three-pole loop of
+       controlled sources reads -25.1 deg against -25.15 deg by hand
+       (``tests/test_loop_post.py``), and the fault miller_cap_removed (CM1 and CM2 taken out of the sizes file
+       and the schematic) reads the MainAmp loop at -46.3 deg at tt and is caught on phase_margin/schematic. The
+       layout faults wait for the layouts (step 11, brief:fault-* rows).
    * - L5
      - Rs threshold could not come from a Tian margin
      - high
@@ -129,7 +136,10 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
      - medium
      - GBW_A 250 kHz, the second pole at 8 GBW_A or more, the X pole at 10 times the crossover or more, and a
        60 deg target (section 2).
-     - Not built yet. Steps 4 to 6 (row scamp:spec:phase_margin).
+     - Shown on the schematic. The AddAmp's second pole sits at 8.07 GBW_A or more over the corners (doc/scamp_add_benches.md),
+       and the loop bench gives the system loop 66.3 deg or more over the corners and crossings, with its
+       crossover at 89.9 to 425 kHz (doc/scamp.md). The MainAmp loop keeps 46.1 deg at the crossing ss_res_low,
+       under the plan's 55 deg target. The extracted row waits for the layouts (scamp:spec:phase_margin).
    * - B3
      - Swing margin assumed a gate drive the class-AB stage cannot give
      - medium
@@ -184,7 +194,11 @@ in the description of the part it concerns and as the reason on its row of signo
      - high
      - The supply bench prints no iq_ua unless, after each ramp, the current is at least half its sized value and
        OUT follows INP (benches/README.md).
-     - Not built yet. Step 6 builds the supply bench (row scamp:spec:iq).
+     - Shown on the schematic. benches/supply.sp ramps VDD, REF and INP from 0 V in 10 us and in 1 ms (uic), and
+       its post (lizampsizer/bench/supply_post.py) prints iq_ua only when, after each ramp, the current is at least
+       half the sized value and OUT follows a 10 mV step at INP by 0.9 to 1.1 (``tests/test_supply_post.py``).
+       The fault supply_no_startup is caught, by the follow check: with the bias dead scamp draws 2.86 mA at tt
+       and OUT stays at 1.56 V, so the half-current test alone would not have caught it.
    * - 2
      - The over-current shutdown has no access to the output gates, which scamp_main buries
      - medium
@@ -207,7 +221,8 @@ in the description of the part it concerns and as the reason on its row of signo
        supply and temperature (benches/README.md).
      - Part shown. mainamp, main_op, main_drive and main_pz instantiate the scamp_bias netlist beside
        scamp_main at the same corner (doc/scamp_main.md); main_pz holds the bias lines at their op voltages only
-       for its pz run. Not built yet: the loop and predict benches of the MainAmp (steps 7 and 8).
+       for its pz run. The loop bench feeds its MainAmp loop from its own scamp_bias (benches/loop.sp). Not
+       built yet: the predict bench of the MainAmp (step 8).
 
 Revision
 --------

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="* scamp_rnet: netlisted apart, build/netlist/scamp_rnet.spice"
 }
 V {}
 S {}

@@ -18,7 +18,7 @@ endef
 
 .PHONY: netlists
 netlists: build/netlist/scamp_rnet.spice build/netlist/scamp_bias.spice build/netlist/scamp_add.spice \
-	build/netlist/scamp_main.spice
+	build/netlist/scamp_main.spice build/netlist/scamp.spice
 
 # Each check fails when the counts or sizes drawn in the schematic differ from
 # the sizes file, and then removes the netlist so that make does not take it
@@ -42,3 +42,13 @@ build/netlist/scamp_main.spice: xschem/scamp_main.sch design/scamp_main.sizes.js
 		xschem/check_devices.py xschem/check_netlist.py $(XSCHEM_DEPS)
 	$(xschem_netlist)
 	$(PYTHON) xschem/check_devices.py design/scamp_main.sizes.json $@ || { rm -f $@; exit 1; }
+
+# scamp holds only its four instances. Each cell symbol carries spice_sym_def,
+# so xschem writes no copy of a cell, and signoff takes the cells from their
+# own netlists.
+build/netlist/scamp.spice: xschem/scamp.sch xschem/scamp_bias.sym xschem/scamp_add.sym xschem/scamp_main.sym \
+		xschem/scamp_rnet.sym design/scamp_bias.sizes.json design/scamp_add.sizes.json \
+		design/scamp_main.sizes.json design/scamp_rnet.sizes.json xschem/check_top.py xschem/check_netlist.py \
+		$(XSCHEM_DEPS)
+	$(xschem_netlist)
+	$(PYTHON) xschem/check_top.py design $@ || { rm -f $@; exit 1; }

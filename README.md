@@ -23,6 +23,9 @@ signoff/preamp.limits.toml.
     make rnet-crossings   # the same, with the crossings of signoff/scamp_crossings.toml run again (outside CI)
     make main-report      # scamp_main over corners (gain, poles, closed loop, quiescent currents, drive): doc/scamp_main.md
     make main-crossings   # the same, with the crossings run again (outside CI)
+    make scamp-report     # the assembled scamp (loops, supply, the tool's loop gains): doc/scamp.md, from the
+                          # committed record doc/scamp.runs.csv
+    make scamp-runs       # the same, with loop and supply run again at the corners and crossings (outside CI)
 
 Each installs what it needs from PyPI first (`make install`: the package with numpy, scipy, sympy and pytest). The
 EDA tools (ngspice, Magic, netgen, KLayout, xschem, `signoff`) and the kit under $PDK_ROOT (default /opt/pdk) come
@@ -79,8 +82,8 @@ specification's ranges as corners, for the runs of each block's shortest bench o
 | folder | what |
 |---|---|
 | lizampsizer/ | the tool: `lizampsizer size rnet`, `lizampsizer size bias`, `lizampsizer size add` and `lizampsizer size main` (lizampsizer/size/) write design/scamp_rnet.sizes.json, design/scamp_bias.sizes.json, design/scamp_add.sizes.json and design/scamp_main.sizes.json (`lizampsizer size inquad` and `lizampsizer size cmiller` take the matched cells' sizes from the last), `lizampsizer relations [--latex]` prints the paper's relations as lizampsizer/paper.py derives them from the node equations, and `lizampsizer lookup build` and `lizampsizer lookup get` build and read the gm/ID tables (lizampsizer/gmid.py). The kit's model facts that the sizers use (resistor tc, MIM area term) are read in lizampsizer/kit.py |
-| lizampsizer/bench/ | command benches and post scripts that signoff runs: `lizampsizer predict` (the AddAmp's zeros and gains against ngspice), bias_tc, rnet_fit, gmid_sweep, mismatch_fit, noise_fit, and the post scripts of add_cm, add_ol and main_pz |
-| lizampsizer/report/ | the reports that render doc/ (`make rnet-report`, `devices-report`, `bias-report`, `add-report`, `add-doc`, `main-report`, `layout-report`) |
+| lizampsizer/bench/ | command benches and post scripts that signoff runs: `lizampsizer predict` (the AddAmp's zeros and gains against ngspice), bias_tc, rnet_fit, gmid_sweep, mismatch_fit, noise_fit, and the post scripts of add_cm, add_ol, main_pz, loop (Tian's loop gain and the margins) and supply (the start-up rule) |
+| lizampsizer/report/ | the reports that render doc/ (`make rnet-report`, `devices-report`, `bias-report`, `add-report`, `add-doc`, `main-report`, `scamp-report`, `layout-report`) |
 | design/ | sizes files, written by the tool and committed; schematic and layout both read them |
 | xschem/ | schematics, netlisted in batch into build/netlist/ |
 | layout/ | Magic Tcl device cells and klayout.db assembly into build/gds/ |

@@ -20,3 +20,11 @@
 | predict_add.sizes.json | a scamp_add sizes file with made-up model numbers per corner | written for the tests |
 | main_sizes.json | a scamp_main sizes file with made-up predictions per corner, for the report's tests | written for the tests |
 | add_offset_small.csv, add_offset_missing_figure.csv, add_offset_garbled.csv, add_offset_missing_sample.csv | a made-up 4-sample offset record of scamp_add, and the same with an empty step, a step written "3 mV" and sample 3 removed | written for the tests |
+| loop_tt_voltage.txt, loop_tt_current.txt, loop_tt_closed.txt | the three tables of the loop bench at tt: the Tian probes under voltage and current injection, and the closed driver driven at INP | `signoff sim signoff/scamp.toml loop --corner tt --schematic --out /tmp/w18/runs/loop_tt` on an interim hand netlist of scamp with the four cells wired as xschem/scamp.sch, before scamp_main had its input clamps |
+| loop_two_pole.sp, loop_two_pole_amp.sp, loop_two_pole_open.sp, loop_three_pole.sp | loops of controlled sources broken by the loop bench's probes: a two-pole amplifier with an output resistance into a load, a three-pole loop of gain 4, the same amplifier opened at its input, and an unstable three-pole loop of gain 20 | written for the tests |
+| supply_tt.txt | run.log of the supply bench at tt | `signoff sim signoff/scamp.toml supply --corner tt --schematic -j 1` on the xschem netlist of scamp |
+| supply_no_startup_tt.txt | run.log of the supply bench at tt with tests/faults/supply_no_startup.patch applied: the bias stays dead and OUT does not follow | the same command in a copy of the project with the patch applied and build/netlist/scamp_bias.spice made again |
+| loop_first_op_refused.patch, loop_no_op_kept.patch | deliberate test bugs in a copy of benches/loop.sp: the first op refused whatever it is, and a supply current of over 1 A asked for, so that no op is kept | written for the tests |
+| scamp_report_add.sizes.json, scamp_report_main.sizes.json, scamp_report_rnet.sizes.json | made-up sizes files of a two-pole case with R2 = 2 R1 and R3 = 2 R4 | written for the tests |
+| scamp_report_loop_tt_post.txt, scamp_report_supply_tt_run.txt, scamp_report_supply_tt_post.txt, scamp_report_tt_stdout.txt | post.log and run.log files of a loop and a supply run at tt, and what signoff printed | `signoff sim signoff/scamp.toml loop supply --corner tt --schematic -j 2 --out /tmp/w18/runs/rep_tt` |
+| scamp_report_supply_nostart_run.txt, scamp_report_supply_nostart_post.txt, scamp_report_nostart_stdout.txt | the same for a supply run at tt in which scamp_bias does not start | `signoff sim signoff/scamp.toml supply --corner tt --schematic` on a copy of the project with tests/faults/supply_no_startup.patch applied |
