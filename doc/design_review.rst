@@ -110,8 +110,8 @@ The cases of "Design review of the plan", its first table. Sections in the fix c
        the unwrapped phase at the last 0 dB crossing (lizampsizer/bench/loop_post.py): a three-pole loop of
        controlled sources reads -25.1 deg against -25.15 deg by hand
        (``tests/test_loop_post.py``), and the fault miller_cap_removed (CM1 and CM2 taken out of the sizes file
-       and the schematic) reads the MainAmp loop at -46.3 deg at tt and is caught on phase_margin/schematic. The
-       layout faults wait for the layouts (step 11, brief:fault-* rows).
+       and the schematic) reads the MainAmp loop at -43.6 to -47.9 deg over the corners and is caught on
+       phase_margin/schematic. The layout faults wait for the layouts (step 11, brief:fault-* rows).
    * - L5
      - Rs threshold could not come from a Tian margin
      - high
