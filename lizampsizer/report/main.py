@@ -375,7 +375,9 @@ ROLES = {
     "MDP1": "VAP diode, upper", "MOP": "output, pfet", "MON": "output, nfet", "MSP": "sense replica of MOP",
     "MSN": "sense replica of MON", "MIP": "shutdown inverter, pfet", "MIN": "shutdown inverter, nfet",
     "MSGP": "shutdown, GP to VDD", "MSGN": "shutdown, GN to VSS", "MSAP": "shutdown, VAP to VDD",
-    "MSAN": "shutdown, VAN to VSS", "CM1": "Miller capacitor", "CM2": "Miller capacitor",
+    "MSAN": "shutdown, VAN to VSS",
+    "MQP1": "off clamp, INP to VDD", "MQN1": "off clamp, INP to VSS", "MQP2": "off clamp, INN to VDD",
+    "MQN2": "off clamp, INN to VSS", "CM1": "Miller capacitor", "CM2": "Miller capacitor",
 }
 
 

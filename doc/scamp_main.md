@@ -69,6 +69,10 @@ The sizes are those of `lizampsizer size main --out design/scamp_main.sizes.json
 | MSGN | shutdown, GN to VSS | nfet | 2.00 | 0.5 | 1 | 1 | GN SD VSS VSS |
 | MSAP | shutdown, VAP to VDD | pfet | 1.00 | 0.5 | 1 | 1 | VAP SDB VDD VDD |
 | MSAN | shutdown, VAN to VSS | nfet | 1.00 | 0.5 | 1 | 1 | VAN SD VSS VSS |
+| MQP1 | off clamp, INP to VDD | pfet | 0.42 | 0.5 | 1 | 1 | INP VDD VDD VDD |
+| MQN1 | off clamp, INP to VSS | nfet | 0.42 | 0.5 | 1 | 1 | INP VSS VSS VSS |
+| MQP2 | off clamp, INN to VDD | pfet | 0.42 | 0.5 | 1 | 1 | INN VDD VDD VDD |
+| MQN2 | off clamp, INN to VSS | nfet | 0.42 | 0.5 | 1 | 1 | INN VSS VSS VSS |
 | MDN2 | VAN diode, upper | nfet | 5.45 | 1 | 1 | 1 | VAN VAN DN VSS |
 | MDP2 | VAP diode, lower | pfet | 13.58 | 1 | 2 | 1 | VAP VAP DP DP |
 | MDN1 | VAN diode, lower | nfet | 3.10 | 0.5 | 1 | 1 | DN DN VSS VSS |
@@ -130,9 +134,9 @@ Runs: `signoff sim signoff/scamp.toml main_cl --corner NAME -j 1 --out build/mai
 | fs | 3.5218 | 0.146 | 1.372 | 7.1 |
 | ss_cold_3v6 | 3.5218 | 0.152 | 1.493 | 7.2 |
 | ss_hot_3v0 | 3.5217 | 0.000 | 0.684 | 1.1 |
-| ff_hot_3v0 | 3.5217 | 0.137 | 1.205 | 7.0 |
+| ff_hot_3v0 | 3.5218 | 0.137 | 1.206 | 7.0 |
 | ss_res_low | 3.5218 | 1.447 | 2.168 | 17.4 |
-| ff_res_high | 3.5217 | 0.000 | 0.677 | 0.5 |
+| ff_res_high | 3.5218 | 0.000 | 0.677 | 0.5 |
 
 ## Poles and zeros
 
@@ -146,18 +150,18 @@ Runs: `signoff sim signoff/scamp.toml main_pz --corner NAME -j 1 --out build/mai
 
 | corner | p1 (Hz) | GBW / A0 (Hz) | unity, held (MHz) | GBW, mainamp (MHz) | p2 (MHz) | error | Q of p2 | p2 in pz | pz poles | confirmed | pz zeros | confirmed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.6 | 12 | 1.010 | 1.014 | 1.867 / 1.847 | +1 % | real | yes | 474 | 2 | 206 (gave up) | 0 |
-| ss | 11.7 | 10.3 | 1.042 | 1.046 | 1.959 / 1.858 | +5 % | real | yes | 474 | 2 | 474 | 0 |
-| ff | 22 | 19.2 | 1.057 | 1.062 | 1.877 / 1.875 | +0 % | real | yes | 472 | 1 | 473 | 0 |
-| sf | 13.6 | 12.1 | 0.923 | 0.927 | 1.785 / 1.756 | +2 % | real | yes | 474 | 2 | 474 | 0 |
-| fs | 14.6 | 12.7 | 1.096 | 1.101 | 1.971 / 1.940 | +2 % | real | yes | 474 | 2 | 473 | 0 |
-| ss_cold_3v6 | 10.2 | 8.94 | 1.193 | 1.196 | 2.138 |  | real | yes | 473 | 2 | 474 | 0 |
-| ss_hot_3v0 | 13.8 | 12.7 | 0.618 | 0.618 | 1.480 |  | real | yes | 474 | 2 | 474 | 0 |
-| ff_hot_3v0 | 24.6 | 21.5 | 0.966 | 0.970 | 1.694 |  | real | yes | 474 | 2 | 473 | 0 |
-| ss_res_low | 16.7 | 13.3 | 1.649 | 1.657 | 2.154 |  | real | yes | 474 | 2 | 36 (gave up) | 0 |
-| ff_res_high | 14.5 | 13.5 | 0.624 | 0.626 | 1.614 |  | real | yes | 474 | 1 | 473 | 0 |
+| tt | 13.6 | 12 | 1.010 | 1.014 | 1.867 / 1.847 | +1 % | real | yes | 494 | 2 | 494 | 0 |
+| ss | 11.7 | 10.3 | 1.042 | 1.046 | 1.959 / 1.858 | +5 % | real | yes | 494 | 2 | 494 | 0 |
+| ff | 22 | 19.2 | 1.057 | 1.062 | 1.877 / 1.875 | +0 % | real | yes | 10 (gave up) | 1 | 494 | 0 |
+| sf | 13.6 | 12.1 | 0.923 | 0.927 | 1.785 / 1.756 | +2 % | real | yes | 10 (gave up) | 2 | 494 | 0 |
+| fs | 14.6 | 12.7 | 1.098 | 1.101 | 1.971 / 1.947 | +1 % | real | yes | 10 (gave up) | 2 | 494 | 0 |
+| ss_cold_3v6 | 10.2 | 8.94 | 1.193 | 1.196 | 2.138 |  | real | yes | 8 (gave up) | 2 | 96 (gave up) | 0 |
+| ss_hot_3v0 | 13.7 | 12.7 | 0.616 | 0.618 | 1.474 |  | real | yes | 11 (gave up) | 2 | 494 | 0 |
+| ff_hot_3v0 | 24.6 | 21.5 | 0.966 | 0.970 | 1.694 |  | real | yes | 494 | 2 | 493 | 0 |
+| ss_res_low | 16.7 | 13.3 | 1.651 | 1.657 | 2.160 |  | real | yes | 8 (gave up) | 2 | 31 (gave up) | 0 |
+| ff_res_high | 14.5 | 13.5 | 0.626 | 0.626 | 1.622 |  | real | yes | 460 | 1 | 494 | 0 |
 
-At tt pz found 680 roots in the upper half-plane, of which 678 stay unconfirmed or lie within the fit window of the ends of the sweep. The confirmed ones are (`signoff sim signoff/scamp.toml main_pz --corner tt -j 1 --out build/main_report/scamp/tt-main_pz --schematic`):
+At tt pz found 988 roots in the upper half-plane, of which 986 stay unconfirmed or lie within the fit window of the ends of the sweep. The confirmed ones are (`signoff sim signoff/scamp.toml main_pz --corner tt -j 1 --out build/main_report/scamp/tt-main_pz --schematic`):
 
 | kind | pz root (Hz) | magnitude (Hz) | status | ac fit (Hz) |
 |---|---|---|---|---|
