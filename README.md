@@ -42,23 +42,24 @@ the CPU time (user plus system) of the last run of `.ci/run` on a clean clone.
 
 | part | steps of .ci/run | budget (CPU-min) | measured (CPU-s) |
 |---|---|---|---|
-| lookups | `make lookups devices-report` (five corners' tables, the Pelgrom fit, the noise fit, doc/devices.md) | 8 | 87.9 (tables 61.6, Pelgrom fit 10.2, noise fit 12.2, report 3.9) |
-| builds and pytest | `make install`, `make views` (sizes, the ss_hot_3v0 table, netlists, devices, layouts), `make rnet-report bias-report layout-report`, `make test` | 3 | about 228, over its share (bias-sizes 6.1, add-sizes 2.0, ss_hot_3v0 table 9.7, main-sizes 2.8, rnet-report 12.7, bias-report 30.8, test 162.7) |
-| DRC, LVS and extraction | `signoff run signoff/scamp.toml` (drc, lvs and pex of scamp_rnet, scamp_inquad and scamp_cmiller, the main_gain row on the schematic, spec rows not yet measurable) | 8 | 135.5 for the whole run, faults included |
+| lookups | `make lookups devices-report` (five corners' tables, the Pelgrom fit, the noise fit, doc/devices.md) | 8 | 73.3 (tables 45.6, Pelgrom fit 10.8, noise fit 12.9, report 4.0) |
+| builds and pytest | `make install`, `make views` (sizes, the ss_hot_3v0 table, netlists, devices, layouts), `make rnet-report bias-report scamp-report layout-report`, `make test` | 3 | about 281, over its share (bias-sizes 6.7, add-sizes 2.2, ss_hot_3v0 table 11.3, main-sizes 2.7, rnet-report 13.5, bias-report 26.9, scamp-report 2.7, test 209.6) |
+| DRC, LVS and extraction | `signoff run signoff/scamp.toml` (drc, lvs and pex of scamp_rnet, scamp_inquad and scamp_cmiller, the rows met on the schematic, the faults) | 8 | 450.6 for the whole run, the benches and faults below included |
 | thd | thd bench (not built yet) | 8 | none |
 | swing | swing bench (not built yet) | 12 | none |
-| supply | supply bench (not built yet) | 4 | none |
-| mainamp, loop, psrr, noise | `make main-report` (mainamp, main_op, main_drive, main_drive_op, main_pz and main_cl at five corners); loop, psrr and noise not built yet | 6 | 271.9 |
+| supply | the supply bench at five corners, inside the sign-off line | 4 | about 125 (23 to 26 a corner in own runs) |
+| mainamp, loop, psrr, noise | `make main-report` (mainamp, main_op, main_drive, main_drive_op, main_pz and main_cl at five corners); the loop bench at five corners inside the sign-off line; psrr and noise not built yet | 6 | 234.5 for the report, and about 60 for loop (about 12 a corner in own runs) |
 | offset and predict | offset bench (not built yet), `lizampsizer predict` (inside the sign-off line above) | 8 | see the sign-off line |
-| faults | the faults check of `signoff run signoff/scamp.toml` (swap_r1_r2_zero, swap_r1_r2_predict) | 23 | 24 s wall, inside the line above |
-| preamp | `signoff run signoff/preamp.toml` (lock and spec rows only) | 20 | 0.5 |
-| whole run | `.ci/run`, as its closing `times` prints it | 100 | 737.1 |
+| faults | the faults check of `signoff run signoff/scamp.toml` (swap_r1_r2_zero, swap_r1_r2_predict, miller_cap_removed, supply_no_startup) | 23 | 56 s wall, inside the sign-off line |
+| preamp | `signoff run signoff/preamp.toml` (lock and spec rows only) | 20 | 0.6 |
+| whole run | `.ci/run`, as its closing `times` prints it | 100 | 1046.8 |
 
 The measured column comes from `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of main at commit
-8beec4a, on an 8-core machine (461 s wall). The builds' row adds the `cpu-time` lines of its steps; `make
-install` prints none. signoff prints the wall time of each check, not its CPU time, so the faults row is a wall time.
-The builds' row is over its share of 180 CPU-s because the tests grew to 141 CPU-s; the whole run stays within its
-100 CPU-minutes.
+94e8bf3, on an 8-core machine (about 590 s wall). The builds' row adds the `cpu-time` lines of its steps; `make
+install` prints none. signoff prints the wall time of each check, not its CPU time, so the faults row is a wall
+time, and the supply and loop rows are estimates from own `signoff sim` runs of those benches. The builds' row is
+over its share of 180 CPU-s because the tests grew to 210 CPU-s, and the mainamp row is over its 360 CPU-s once the
+loop bench is counted; the whole run stays within its 100 CPU-minutes.
 
 ## Sign-off
 
