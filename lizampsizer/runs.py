@@ -259,6 +259,15 @@ def report_parser(module: str, description: str, report: Path, crossings_config:
     return p
 
 
+def corner_table(corners: list[dict]) -> list[str]:
+    """Markdown rows of the corners' fets, res and cap, temperature and supply."""
+    lines = ["| corner | fets | res, cap | temp (C) | supply (V) |", "|---|---|---|---|---|"]
+    for c in corners:
+        rescap = f"{c['res']}, {c['cap']}" if "res" in c else "nominal"
+        lines.append(f"| {c['name']} | {c['process']} | {rescap} | {float(c['temp']):g} | {float(c['vdd']):g} |")
+    return lines
+
+
 def write_report(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

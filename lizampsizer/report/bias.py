@@ -438,14 +438,6 @@ def _candidate_table(sizes: dict) -> list[str]:
     return lines
 
 
-def _corner_list(corners: list[dict]) -> list[str]:
-    lines = ["| corner | fets | res, cap | temp (C) | supply (V) |", "|---|---|---|---|---|"]
-    for c in corners:
-        rescap = f"{c['res']}, {c['cap']}" if "res" in c else "nominal"
-        lines.append(f"| {c['name']} | {c['process']} | {rescap} | {float(c['temp']):g} | {float(c['vdd']):g} |")
-    return lines
-
-
 def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list[dict], crossing_rows: list[Corner],
            found_misses: list[str], loads: dict[str, float], version: str = "ngspice") -> str:
     ref = sizes["reference"]
@@ -599,13 +591,13 @@ def render(sizes: dict, corners: list[dict], rows: list[Corner], crossings: list
         "",
         "## Corners",
         "",
-        *_corner_list(corners),
+        *runs.corner_table(corners),
         "",
         f"The crossings are corners of {CROSSINGS_CONFIG}, which includes {CONFIG}. Their figures are kept in",
         f"{CROSSINGS_CSV.relative_to(REPO)} by `{CROSSINGS_COMMAND}`, run outside CI, and `{COMMAND}` renders them"
         " from that file.",
         "",
-        *_corner_list(crossings),
+        *runs.corner_table(crossings),
         "",
         "## Misses",
         "",

@@ -512,14 +512,6 @@ def _sense_table(rows: list[Corner]) -> list[str]:
     return lines
 
 
-def _corner_list(corners: list[dict]) -> list[str]:
-    lines = ["| corner | fets | res, cap | temp (C) | supply (V) |", "|---|---|---|---|---|"]
-    for c in corners:
-        rescap = f"{c['res']}, {c['cap']}" if "res" in c else "nominal"
-        lines.append(f"| {c['name']} | {c['process']} | {rescap} | {float(c['temp']):g} | {float(c['vdd']):g} |")
-    return lines
-
-
 def _units(sizes: dict, name: str) -> str:
     count = int(sizes["devices"][name]["count"])
     return {1: "one", 2: "two", 3: "three", 4: "four", 6: "six", 8: "eight"}.get(count, str(count))
@@ -749,13 +741,13 @@ def render(corners: list[dict], rows: list[Corner], crossings: list[dict], cross
         "",
         "## Corners",
         "",
-        *_corner_list(corners),
+        *runs.corner_table(corners),
         "",
         f"The crossings are corners of {CROSSINGS_CONFIG}, which includes {CONFIG}. Their figures are kept in"
         f" {CROSSINGS_CSV.relative_to(REPO)} by `{CROSSINGS_COMMAND}`, run outside CI, and `{COMMAND}` renders"
         " them from that file.",
         "",
-        *_corner_list(crossings),
+        *runs.corner_table(crossings),
         "",
         "## Misses",
         "",

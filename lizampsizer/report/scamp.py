@@ -709,14 +709,6 @@ def _tool_corner_table(tools: list[ToolLoops], rows: dict[str, LoopRow]) -> list
     return lines
 
 
-def _corner_table(corners: list[dict]) -> list[str]:
-    lines = ["| corner | fets | res, cap | temp (C) | supply (V) |", "|---|---|---|---|---|"]
-    for c in corners:
-        rescap = f"{c['res']}, {c['cap']}" if "res" in c else "nominal"
-        lines.append(f"| {c['name']} | {c['process']} | {rescap} | {float(c['temp']):g} | {float(c['vdd']):g} |")
-    return lines
-
-
 def _runs(bench: str) -> str:
     return (f"`{run_command(CONFIG, 'NAME', bench)}` at the corners and"
             f" `{run_command(CROSSINGS_CONFIG, 'NAME', bench)}` at the crossings, by `{RUNS_COMMAND}`")
@@ -850,11 +842,11 @@ def render(corners: list[dict], crossings: list[dict], loop_rows: list[LoopRow],
         "",
         "## Corners",
         "",
-        *_corner_table(corners),
+        *runs.corner_table(corners),
         "",
         f"The crossings are corners of {CROSSINGS_CONFIG}, which includes {CONFIG}:",
         "",
-        *_corner_table(crossings),
+        *runs.corner_table(crossings),
         "",
         f"Every figure of the loop and supply tables is kept in {RECORD_NAME}, which `{RUNS_COMMAND}`"
         f" (python3 -m lizampsizer.report.scamp --runs) writes from the runs named above, on the schematic"
