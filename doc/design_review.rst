@@ -283,3 +283,23 @@ The cases of "Design review of the plan", its "Revision". Sections in the fix co
        handover 28 to 46 mV above REF with the total gm within 8.1 % from 0.2 V to VDD - 0.2 V at the five
        corners and the five crossings (doc/scamp_add_benches.md, `make add-crossings`, after the fold was
        redrawn in issue 17). The step itself misses its budget (brief:handover).
+
+Cases filed as issues
+---------------------
+
+Cases found in the project's own work and filed as issues, numbered by their issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 31 31
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - I28
+     - thd_1k fails on the assembled scamp at ss and the crossing ss_res_low
+     - high
+     - None yet: above REF at 3.0 V and -40 C, scamp_add's MNC1 and MB1 leave saturation
+     - Not built yet: benches/thd.sp (step 9). Listed as scamp:spec:thd_1k

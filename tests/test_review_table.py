@@ -8,7 +8,7 @@ REPO = Path(__file__).resolve().parents[1]
 TABLE = REPO / "doc" / "design_review.rst"
 
 CASES = ([f"O{i}" for i in range(1, 6)] + [f"L{i}" for i in range(1, 6)] + [f"B{i}" for i in range(1, 6)]
-         + ["1", "2", "3", "4"] + [f"R{i}" for i in range(1, 6)])
+         + ["1", "2", "3", "4"] + [f"R{i}" for i in range(1, 6)] + ["I28"])
 HEADER = ["Case", "Finding", "Severity", "Fix", "Covered by"]
 SEVERITIES = ("high", "medium")
 CITED_TEST = re.compile(r"tests/(\w+\.py)::(\w+)")
