@@ -301,5 +301,5 @@ Cases found in the project's own work and filed as issues, numbered by their iss
    * - I28
      - thd_1k fails on the assembled scamp at ss and the crossing ss_res_low
      - high
-     - None yet: above REF at 3.0 V and -40 C, scamp_add's MNC1 and MB1 leave saturation
+     - None yet; the cause stands on scamp:spec:thd_1k in signoff/pending
      - Not built yet: benches/thd.sp (step 9). Listed as scamp:spec:thd_1k
